@@ -11,7 +11,7 @@ the run.
 
 import numpy as np
 
-from . import bandwidth, chopper, sine
+from . import bandwidth, chopper, edges, sine
 from .records import RecordError, load
 
 PAIRS = ("outa", "outb")
@@ -23,16 +23,17 @@ PAIRS = ("outa", "outb")
 CHOP_PERIOD = 20e-6
 
 CHAIN_FREQUENCY = 200.0
-CHAIN_WINDOW = (0.5e-3, 3.0e-3)
-POWERUP_WINDOW = (1.0e-3, 3.5e-3)
+CHAIN_WINDOW = (0.3e-3, 0.9e-3)
+POWERUP_WINDOW = (1.0e-3, 2.0e-3)
 
 BW_TONES = (1e3, 2e3, 3e3, 4e3, 5e3, 6e3)
-BW_WINDOW = (0.8e-3, 1.8e-3)
+BW_WINDOW = (0.6e-3, 1.6e-3)
 
+# The offset bench writes two records from reset, Vin = 0 and Vin = +1 mV,
+# each judged over its last OFFSET_PERIODS chopping periods.
 OFFSET_STEP = 1e-3
 OFFSET_PERIODS = 10
-OFFSET_ZERO_END = 0.6e-3
-OFFSET_STEP_END = 1.6e-3
+OFFSET_RECORD_END = 0.5e-3
 
 
 def worst_two_sided(values, low, high):
@@ -50,7 +51,14 @@ def check_polarity(gains):
             raise RecordError(f"{pair} has inverted polarity (gain {gain:.4g})")
 
 
+def check_clock(folder, name, stop):
+    """Refuse a chain record whose clock generator edges are off the phase table."""
+    record = load(folder / f"{name}_edges.dat", edges.SIGNALS, stop=stop, uniform=False)
+    return edges.check_record(record)
+
+
 def chain(folder, name="chain", span=CHAIN_WINDOW):
+    check_clock(folder, name, span[1])
     record = load(folder / f"{name}.dat", ("vin",) + PAIRS, stop=span[1])
     window = record.window(*span)
     gains = {pair: sine.signed_gain(window.time, window[pair], window["vin"], CHAIN_FREQUENCY)
@@ -69,6 +77,7 @@ def powerup(folder):
 
 
 def bw(folder):
+    check_clock(folder, "bw", BW_WINDOW[1])
     record = load(folder / "bw.dat", ("vin",) + PAIRS, stop=BW_WINDOW[1])
     window = record.window(*BW_WINDOW)
     corners = {}
@@ -86,13 +95,17 @@ def bw(folder):
 
 
 def offset(folder):
-    record = load(folder / "offset.dat", PAIRS, stop=OFFSET_STEP_END)
+    for name in ("zero", "step"):
+        check_clock(folder, f"offset_{name}", OFFSET_RECORD_END)
     span = OFFSET_PERIODS * CHOP_PERIOD
-    zero = record.window(OFFSET_ZERO_END - span, OFFSET_ZERO_END)
-    step = record.window(OFFSET_STEP_END - span, OFFSET_STEP_END)
-    samples = int(round(CHOP_PERIOD / record.step))
-    if abs(samples * record.step - CHOP_PERIOD) > 1e-3 * CHOP_PERIOD:
-        raise RecordError("record step does not divide the chopping period")
+    records = {name: load(folder / f"offset_{name}.dat", PAIRS, stop=OFFSET_RECORD_END)
+               for name in ("zero", "step")}
+    zero = records["zero"].window(OFFSET_RECORD_END - span, OFFSET_RECORD_END)
+    step = records["step"].window(OFFSET_RECORD_END - span, OFFSET_RECORD_END)
+    samples = int(round(CHOP_PERIOD / zero.step))
+    for record in records.values():
+        if abs(samples * record.step - CHOP_PERIOD) > 1e-3 * CHOP_PERIOD:
+            raise RecordError("record step does not divide the chopping period")
 
     results = {}
     gains = {}
@@ -115,7 +128,15 @@ def offset(folder):
     }
 
 
-BENCHES = {"chain": chain, "powerup": powerup, "bw": bw, "offset": offset}
+SUPPLY_END = 0.5e-3
+
+
+def supply(folder):
+    """The supply bench prints its own current; its record is checked here."""
+    return {"edges_off": check_clock(folder, "supply", SUPPLY_END).edges_off}
+
+
+BENCHES = {"chain": chain, "powerup": powerup, "bw": bw, "offset": offset, "supply": supply}
 
 
 def format_figures(figures):

@@ -44,11 +44,12 @@ class Record:
         return Record(self.time[picked], {k: v[picked] for k, v in self.columns.items()})
 
 
-def parse_wrdata(text, names):
+def parse_wrdata(text, names, uniform=True):
     """Parse wrdata output written with wr_singlescale and wr_vecnames set.
 
     The first line holds the vector names; each further line holds the time and
     one value per vector. Every line must parse, and every name must be there.
+    A record of the simulator's own time steps is read with uniform=False.
     """
     lines = [line for line in text.splitlines() if line.strip()]
     if len(lines) < 3:
@@ -77,19 +78,20 @@ def parse_wrdata(text, names):
     steps = np.diff(time)
     if np.any(steps <= 0):
         raise RecordError("time does not increase monotonically")
-    if np.max(np.abs(steps - steps[0])) > 1e-3 * steps[0]:
+    if uniform and np.max(np.abs(steps - steps[0])) > 1e-3 * steps[0]:
         raise RecordError("time grid is not uniform (linearize the vectors before wrdata)")
 
     return Record(time, {name: data[:, header.index(name)] for name in names})
 
 
-def load(path, names, stop=None):
+def load(path, names, stop=None, uniform=True):
     """Load a record, refusing one that ends before `stop` seconds."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise RecordError(f"record {path} is missing")
-    record = parse_wrdata(path.read_text(), names)
-    if stop is not None and record.time[-1] < stop - 2 * record.step:
+    record = parse_wrdata(path.read_text(), names, uniform)
+    slack = 2 * record.step if uniform else 1e-9
+    if stop is not None and record.time[-1] < stop - slack:
         raise RecordError(
             f"record {path.name} ends at {record.time[-1]:.6g} s, before {stop:.6g} s (truncated run)")
     return record

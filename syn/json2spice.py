@@ -83,6 +83,7 @@ def main():
     parser.add_argument("kit_spice")
     parser.add_argument("output")
     parser.add_argument("--top", default="intac_clkgen")
+    parser.add_argument("--ports", help="subcircuit ports in order, supplies last")
     parser.add_argument("--no-wire-load", action="store_true")
     args = parser.parse_args()
 
@@ -93,8 +94,13 @@ def main():
     instances = instance_names(module)
 
     # Port order check
-    logic_ports = [p for p in SUBCKT_PORTS if p not in SUPPLY_MAP.values()]
-    if list(module["ports"]) != logic_ports:
+    subckt_ports = args.ports.split() if args.ports else SUBCKT_PORTS
+    logic_ports = [p for p in subckt_ports if p not in SUPPLY_MAP.values()]
+    if args.ports:
+        matches = sorted(module["ports"]) == sorted(logic_ports)
+    else:
+        matches = list(module["ports"]) == logic_ports
+    if not matches:
         sys.exit(f"port order {list(module['ports'])} differs from {logic_ports}")
 
     lines = []
@@ -142,10 +148,10 @@ def main():
     rule = "* " + "=" * 76
     text = [
         rule,
-        f"* {Path(args.output).name} : clock generator cells from Yosys",
+        f"* {Path(args.output).name} : {args.top} cells from Yosys",
         rule,
         "",
-        f".subckt {args.top} {' '.join(SUBCKT_PORTS)}",
+        f".subckt {args.top} {' '.join(subckt_ports)}",
         *lines,
     ]
     if loads:

@@ -10,7 +10,8 @@ from meas.records import RecordError
 import synthetic
 
 
-def chain_record(folder, gain_a, gain_b, stop=3e-3):
+def chain_record(folder, gain_a, gain_b, stop=figures.CHAIN_WINDOW[1]):
+    synthetic.clock_record(folder / "chain_edges.dat", figures.CHAIN_WINDOW[1])
     time = synthetic.grid(stop)
     vin = 5e-3 * np.sin(2 * np.pi * 200.0 * time)
     synthetic.write(folder / "chain.dat", time,
@@ -36,18 +37,19 @@ def test_chain_swapped_pair_fails(tmp_path):
 
 
 def test_chain_truncated_fails(tmp_path):
-    chain_record(tmp_path, 80.0, 80.0, stop=2e-3)
+    chain_record(tmp_path, 80.0, 80.0, stop=0.8 * figures.CHAIN_WINDOW[1])
     with pytest.raises(RecordError, match="truncated"):
         figures.chain(tmp_path)
 
 
-def offset_record(folder, offset_a, offset_b, gain=80.0):
-    time = synthetic.grid(figures.OFFSET_STEP_END)
-    vin = np.where(time < figures.OFFSET_ZERO_END, 0.0, figures.OFFSET_STEP)
+def offset_record(folder, offset_a, offset_b, gain=80.0, stop=figures.OFFSET_RECORD_END):
+    time = synthetic.grid(stop)
     ripple = synthetic.chopper_ripple(time, gain * 1e-6)
-    synthetic.write(folder / "offset.dat", time,
-                    {"outa": gain * (vin + offset_a) + ripple,
-                     "outb": gain * (vin + offset_b) + 2 * ripple})
+    for name, vin in (("zero", 0.0), ("step", figures.OFFSET_STEP)):
+        synthetic.clock_record(folder / f"offset_{name}_edges.dat", figures.OFFSET_RECORD_END)
+        synthetic.write(folder / f"offset_{name}.dat", time,
+                        {"outa": gain * (vin + offset_a) + ripple,
+                         "outb": gain * (vin + offset_b) + 2 * ripple})
 
 
 @pytest.mark.parametrize("offsets", [(10e-6, -60e-6), (-60e-6, 10e-6)])
@@ -60,17 +62,36 @@ def test_offset_prints_worse_pair_in_both_orders(tmp_path, offsets):
 
 def test_offset_swapped_pair_fails(tmp_path):
     offset_record(tmp_path, 0.0, 0.0, gain=80.0)
-    record = (tmp_path / "offset.dat").read_text().splitlines()
-    header, rows = record[0], [line.split() for line in record[1:]]
-    for row in rows:
-        row[2] = f"{-float(row[2]):.12e}"
-    (tmp_path / "offset.dat").write_text("\n".join([header] + [" ".join(r) for r in rows]) + "\n")
+    for name in ("zero", "step"):
+        path = tmp_path / f"offset_{name}.dat"
+        record = path.read_text().splitlines()
+        header, rows = record[0], [line.split() for line in record[1:]]
+        for row in rows:
+            row[2] = f"{-float(row[2]):.12e}"
+        path.write_text("\n".join([header] + [" ".join(r) for r in rows]) + "\n")
     with pytest.raises(RecordError, match="outb has inverted polarity"):
         figures.offset(tmp_path)
 
 
+def test_offset_truncated_step_record_fails(tmp_path):
+    offset_record(tmp_path, 0.0, 0.0)
+    path = tmp_path / "offset_step.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    with pytest.raises(RecordError, match="truncated"):
+        figures.offset(tmp_path)
+
+
+def test_offset_missing_record_fails(tmp_path):
+    offset_record(tmp_path, 0.0, 0.0)
+    (tmp_path / "offset_zero.dat").unlink()
+    with pytest.raises(RecordError, match="missing"):
+        figures.offset(tmp_path)
+
+
 def bw_record(folder, corner_a, corner_b):
-    time = synthetic.grid(1.8e-3, step=100e-9)
+    synthetic.clock_record(folder / "bw_edges.dat", figures.BW_WINDOW[1])
+    time = synthetic.grid(figures.BW_WINDOW[1], step=100e-9)
     phases = np.pi * np.arange(6) ** 2 / 6
     vin = sum(0.5e-3 * np.sin(2 * np.pi * f * time + p) for f, p in zip(figures.BW_TONES, phases))
     synthetic.write(folder / "bw.dat", time,
@@ -89,3 +110,23 @@ def test_worst_two_sided_picks_least_margin():
     assert figures.worst_two_sided([37.2, 38.5], 37, 39) == 37.2
     assert figures.worst_two_sided([38.5, 37.2], 37, 39) == 37.2
     assert figures.worst_two_sided([38.9, 37.5], 37, 39) == 38.9
+
+
+def test_chain_with_late_phase_fails(tmp_path):
+    chain_record(tmp_path, 80.0, 80.0)
+    path = tmp_path / "chain_edges.dat"
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    column = header.index("ph2")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        if 24.5e-6 < float(row[0]) < 25.5e-6:
+            row[column] = f"{0.0:.12e}"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(RecordError, match="clock generator edges are off"):
+        figures.chain(tmp_path)
+
+
+def test_supply_refuses_missing_edges(tmp_path):
+    with pytest.raises(RecordError, match="missing"):
+        figures.supply(tmp_path)

@@ -8,5 +8,3 @@
 .include ../../spice/intac_bootdrv.sp
 .include ../../spice/intac_chopper.sp
 .include ../../spice/intac_demod.sp
-.include ../../build/syn/intac_clkgen.sp
-.include ../../spice/intac_top.sp

@@ -26,17 +26,20 @@ rarm4 bn  0  2k
 * Clock, reset and bias current
 * ------------------------------------------------------------------------------
 
-vclk  clksrc 0 pulse(0 {vdd} 0 5n 5n 1.245u 2.5u)
+* 100 ps edges: with slower ones the clock generator's transistor view stops
+* with 'timestep too small' at slow.
+vclk  clksrc 0 pulse(0 {vdd} 0 100p 100p 1.2499u 2.5u)
 rclk  clksrc clk 50
-vrst  rstsrc 0 pwl(0 0 {trst} 0 {trst+5n} {vdd})
+vrst  rstsrc 0 pwl(0 0 {trst} 0 {trst+100p} {vdd})
 rrst  rstsrc rstn 50
 ibias vdda ibias 5u
 
 * ------------------------------------------------------------------------------
-* Device under test and output loads
+* Output loads
 * ------------------------------------------------------------------------------
 
-xdut inp inn outap outan outbp outbn clk rstn ibias vdda vddd 0 intac_top
+* The device under test, xdut, is placed by include/dut_transistor.sp or
+* include/dut_cosim.sp, one for each view of the clock generator.
 
 * 1 pF of cap_cmim on each output
 xlap outap 0 cap_cmim w=25.8e-6 l=25.8e-6
