@@ -23,7 +23,7 @@ PAIRS = ("outa", "outb")
 CHOP_PERIOD = 20e-6
 
 CHAIN_FREQUENCY = 200.0
-CHAIN_WINDOW = (0.3e-3, 0.9e-3)
+CHAIN_WINDOW = (0.3e-3, 0.6e-3)
 POWERUP_WINDOW = (1.0e-3, 2.0e-3)
 
 BW_TONES = (1e3, 2e3, 3e3, 4e3, 5e3, 6e3)
@@ -61,7 +61,8 @@ def chain(folder, name="chain", span=CHAIN_WINDOW):
     check_clock(folder, name, span[1])
     record = load(folder / f"{name}.dat", ("vin",) + PAIRS, stop=span[1])
     window = record.window(*span)
-    gains = {pair: sine.signed_gain(window.time, window[pair], window["vin"], CHAIN_FREQUENCY)
+    gains = {pair: sine.signed_gain(window.time, window[pair], window["vin"], CHAIN_FREQUENCY,
+                                     trend=False)
              for pair in PAIRS}
     check_polarity(gains)
     decibels = [sine.gain_db(gain) for gain in gains.values()]

@@ -46,3 +46,37 @@ def test_flat_reference_fails():
     time = np.arange(0, 1e-3, 1e-6)
     with pytest.raises(RecordError):
         sine.signed_gain(time, tone(time, 1.0, 200.0), np.zeros_like(time), 200.0)
+
+
+def first_order(time, signal, gain, corner):
+    """Output of gain / (1 + s / (2 pi corner)), started at gain times the first sample."""
+    tau = 1 / (2 * np.pi * corner)
+    decay = np.exp(-np.diff(time) / tau)
+    output = np.empty_like(signal)
+    output[0] = gain * signal[0]
+    for k in range(1, len(time)):
+        step = signal[k] - signal[k - 1]
+        ramp = step / (time[k] - time[k - 1])
+        output[k] = (gain * signal[k] + (output[k - 1] - gain * signal[k - 1]) * decay[k - 1]
+                     - gain * ramp * tau * (1 - decay[k - 1]))
+    return output
+
+
+@pytest.mark.parametrize("corner", [1.7e3, 2.54e3, 4.0e3])
+def test_chain_window_reads_first_order_gain(corner):
+    time = np.arange(0, 0.6e-3, 50e-9)
+    reference = tone(time, 5e-3, 200.0, phase=np.pi / 2)
+    output = first_order(time, reference, 80.0, corner)
+    window = (time >= 0.3e-3) & (time <= 0.6e-3)
+    gain = sine.signed_gain(time[window], output[window], reference[window], 200.0, trend=False)
+    expected = 80.0 / np.hypot(1.0, 200.0 / corner)
+    assert sine.gain_db(gain) == pytest.approx(sine.gain_db(expected), abs=0.1)
+
+
+def test_short_window_with_trend_reads_high():
+    time = np.arange(0, 0.6e-3, 50e-9)
+    reference = tone(time, 5e-3, 200.0)
+    output = first_order(time, reference, 80.0, 1.7e3)
+    window = (time >= 0.3e-3) & (time <= 0.6e-3)
+    gain = sine.signed_gain(time[window], output[window], reference[window], 200.0)
+    assert sine.gain_db(gain) - sine.gain_db(80.0 / np.hypot(1.0, 200.0 / 1.7e3)) > 1.0
