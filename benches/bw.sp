@@ -4,7 +4,11 @@ INTAC chain, baseband bandwidth from six tones
 * ==============================================================================
 
 .param vdd=1.2
-.param trst=5.6u rampfrom=1 tramp=1u
+* The supplies ramp from 0 V over 2 us with RSTN low, because the operating
+* point of the whole chain at full supply ends in NaN at slow, -40 C. The
+* precharge quarter then sets the Cin plates, and the path capacitors keep
+* their stated start values.
+.param trst=5.6u rampfrom=0 tramp=2u
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -26,19 +30,11 @@ bsign inn bn v = -a*(sin(6.2831853e3*time) + sin(1.2566371e4*time+0.5235988)
 + + sin(1.8849556e4*time+2.0943951) + sin(2.5132741e4*time+4.712389)
 + + sin(3.1415927e4*time+8.3775804) + sin(3.7699112e4*time+13.089969))
 
-.option method=gear reltol=1e-3 xtrtol=7 klu
+.option method=gear reltol=1e-3 xtrtol=7 klu rshunt=1e12
 
 .control
 set num_threads=1
 
-* Start values from the reset operating point. A plain op of the whole chain
-* does not converge with the path capacitors floating, so the operating point
-* is taken from a short transient that holds them at their start values.
-tran 1n 2n
-let lineop = v(xdut.xcore.op)[0]
-let lineon = v(xdut.xcore.on)[0]
-alterparam icp = $&lineop
-alterparam icn = $&lineon
 reset
 
 save v(inp) v(inn) v(outap) v(outan) v(outbp) v(outbn)

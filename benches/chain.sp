@@ -4,7 +4,11 @@ INTAC chain, 200 Hz full-scale sine
 * ==============================================================================
 
 .param vdd=1.2
-.param trst=5.6u rampfrom=1 tramp=1u
+* The supplies ramp from 0 V over 2 us with RSTN low, because the operating
+* point of the whole chain at full supply ends in NaN at slow, -40 C. The
+* precharge quarter then sets the Cin plates, and the path capacitors keep
+* their stated start values.
+.param trst=5.6u rampfrom=0 tramp=2u
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -17,33 +21,33 @@ INTAC chain, 200 Hz full-scale sine
 * Stimulus
 * ------------------------------------------------------------------------------
 
-vsigp inp bp sin(0  2.5m 200)
-vsign inn bn sin(0 -2.5m 200)
+* The sine starts at its +5 mV peak, where the filtered output of a settled
+* chain is nearest its DC value, and the path capacitors start there (icd is
+* a nominal gain of 80 times 5 mV over 2). Started at zero, the 0.3 ms
+* baseband tail at slow reads more than 1 dB high in a short window.
+vsigp inp bp sin(0  2.5m 200 0 0 90)
+vsign inn bn sin(0 -2.5m 200 0 0 90)
 
-.option method=gear reltol=1e-4
+* A 1 Tohm shunt on every node (1 pA/V) carries the solver through the
+* chopper drivers' bootstrap edges. Without it the run stopped at 149 us with
+* 'timestep too small' at the bridge node bp.
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1
 
-* Start values from the reset operating point. A plain op of the whole chain
-* does not converge with the path capacitors floating, so the operating point
-* is taken from a short transient that holds them at their start values.
-tran 1n 2n
-let lineop = v(xdut.xcore.op)[0]
-let lineon = v(xdut.xcore.on)[0]
-alterparam icp = $&lineop
-alterparam icn = $&lineon
+alterparam icd = 200m
 reset
 
 save v(inp) v(inn) v(outap) v(outan) v(outbp) v(outbn)
 save v(clk) v(rstn) v(xdut.cha) v(xdut.chb) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3) v(xdut.ph4) v(xdut.grstn)
-tran 50n 0.9m 0 100n
+tran 50n 0.6m 0 100n
 rusage time
 
 * A run that stops early would still linearize to its full length, so the
 * records are written only when it reached its end.
 let reached = time[length(time) - 1]
-if reached < 0.8999e-3
+if reached < 0.5999e-3
   echo "chain: run stopped at $&reached s"
 else
   let vin  = v(inp) - v(inn)

@@ -4,7 +4,11 @@ INTAC chain, input offset and ripple
 * ==============================================================================
 
 .param vdd=1.2
-.param trst=5.6u rampfrom=1 tramp=1u
+* The supplies ramp from 0 V over 2 us with RSTN low, because the operating
+* point of the whole chain at full supply ends in NaN at slow, -40 C. The
+* precharge quarter then sets the Cin plates, and the path capacitors keep
+* their stated start values.
+.param trst=5.6u rampfrom=0 tramp=2u
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -23,21 +27,13 @@ INTAC chain, input offset and ripple
 vsigp inp bp {vsig/2}
 vsign inn bn {-vsig/2}
 
-.option method=gear reltol=1e-3 xtrtol=7 klu
+.option method=gear reltol=1e-3 xtrtol=7 klu rshunt=1e12
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Start values from the reset operating point. A plain op of the whole chain
-* does not converge with the path capacitors floating, so the operating point
-* is taken from a short transient that holds them at their start values.
-tran 1n 2n
-let lineop = v(xdut.xcore.op)[0]
-let lineon = v(xdut.xcore.on)[0]
-alterparam icp = $&lineop
-alterparam icn = $&lineon
 
 * A run that stops early would still linearize to its full length, so the
 * records are written only when it reached its end.

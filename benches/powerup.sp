@@ -19,7 +19,7 @@ INTAC chain, 200 Hz sine after a cold power-up
 vsigp inp bp sin(0  2.5m 200)
 vsign inn bn sin(0 -2.5m 200)
 
-.option method=gear reltol=1e-3 xtrtol=7 klu
+.option method=gear reltol=1e-3 xtrtol=7 klu rshunt=1e12
 
 .control
 set num_threads=1

@@ -22,6 +22,14 @@ rarm2 bp  0  2k
 rarm3 exc bn 2k
 rarm4 bn  0  2k
 
+* bridge wiring and input pads with their protection, estimated
+* Without capacitance on the bridge nodes the chopper drivers' bootstrap
+* edges stopped every chain run with 'timestep too small' at bp.
+cwirp bp  0 10f
+cwirn bn  0 10f
+cpadp inp 0 1p
+cpadn inn 0 1p
+
 * ------------------------------------------------------------------------------
 * Clock, reset and bias current
 * ------------------------------------------------------------------------------
