@@ -16,7 +16,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "drive.sp"
-BLOCKS = [ROOT / "spice" / "intac_bootdrv.sp", ROOT / "spice" / "intac_chopper.sp"]
+BLOCKS = [ROOT / "spice" / "intac_bootdrv.sp", ROOT / "spice" / "intac_chopdrv.sp",
+          ROOT / "spice" / "intac_chopper.sp"]
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 BEGIN = "* ---- oxide checks, written by benches/drive_oxide.py, do not edit ----"
 END = "* ---- end of oxide checks ----"

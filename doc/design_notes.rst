@@ -6,7 +6,7 @@ INTAC design notes
 =================
 
 Each entry gives a failure met while building the first cut, its cause and its
-fix.
+fix. Figures in this table come from block or chain benches on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -25,26 +25,188 @@ fix.
      - The linear trend fitted to every sample picked up the ripple's own
        shape within each period.
      - The trend is fitted to the period means (meas/chopper.py).
-   * - The offset bench's step window, 0.7 ms after a 1 mV step, would be
-       refused at slow as still settling (about 3 uV between its halves).
-     - At a slow-corner bandwidth near 1.7 kHz the time constant is 94 us, and
-       0.5 ms is only 5.3 time constants.
-     - Vin = 0 until 0.6 ms, then +1 mV until 1.6 ms, so the step window opens
-       8.5 time constants after the step.
+   * - A Vgs-replica VCM left 8 mV of Vsd on the PMOS cascode at slow and
+       14 mV of Vds on the NMOS cascode at fast at the output peaks.
+     - The replica's Vgs rises at slow and falls at fast, opposite to what
+       the swing needs.
+     - VCM is divided from VDDA by matched rhigh, vdd/2 at every corner. The
+       least margin is now 61 mV at slow (ota_op).
+   * - The CMFB error pair on the outputs lost its tail at the low output
+       peak at slow.
+     - A pair on the outputs themselves sees the whole chopped swing.
+     - The outputs are averaged by rhigh and MIM ahead of the error pair.
+   * - The first DC feedback element put the high-pass corner near 3 kHz
+       and conducted six times more than intended at fast.
+     - A diode-connected replica falls out of saturation at fast (Vds near
+       5 mV).
+     - The replica's drain sits a follower's Vgs above VG, and a 12 Mohm,
+       1.7 pF filter keeps the element within its linear range. The corner
+       is now 241 to 393 Hz (noise bench).
+   * - The transistor view of the clock generator gave wrong edges at
+       reltol 1e-3, 5e-4 and 2e-4 (12 to 38 edges off in 100 us at tt), and
+       with reltol 1e-3 plus tighter abstol, vntol and chgtol.
+     - Every variant lost a quarter near 68.75 us. Only reltol 1e-4 with
+       100 ps CLK edges reproduced the RTL at every corner.
+     - Transistor-view decks run gear with reltol=1e-4, and every record
+       checks its own edges.
+   * - Gating each demodulator phase with RSTN, which removes a decode pulse
+       when reset is asserted mid-run, made the transistor view stop with
+       'timestep too small' at slow and lose 35 edges at fast.
+     - Not found. The change added four gate loads on RSTN and moved the
+       failure of the solver-sensitive netlist into the default settings.
+     - Not kept. The decode pulse stands in signoff/pending.
+   * - A plain operating point of the whole chain ended in NaN, and a short
+       transient in its place failed at slow, -40 C, once the lean driver
+       was in.
+     - The clock generator's cells reach NaN during Newton iterations at
+       -40 C with every supply at its full value.
+     - The chain benches ramp their supplies from 0 V over 2 us with RSTN
+       low. The operating point at 0 V converges, and the path capacitors
+       keep their stated start values.
+   * - The chain stopped with 'timestep too small' at the bridge node after
+       one to eight periods, at every corner.
+     - No capacitance on the input pins, and nodes between stacked off
+       devices in the driver with junction charge only.
+     - 1 pF of pad capacitance on each input in the bench fixture, wire
+       loads on every internal node of the driver, and a 1 Tohm shunt on
+       every node (1 pA/V).
+   * - The chain gain read more than 1 dB high at slow in a 0.3 ms window.
+     - With the sine starting at zero, the baseband's start transient
+       (94 us at slow) is taken up by the fit's free slope.
+     - The sine starts at its peak with the path capacitors at their DC
+       share, and the short window is fitted without a slope
+       (tests/test_sine.py).
+   * - The first bootstrapped driver put 1.10 vdd across its own oxide and
+       drew 3.6 fC per firing from S, with about 40 MOS.
+     - Its bottom plate was kicked to -0.12 V at turn-off, and its RC delay
+       and latch added devices and internal events to every firing.
+     - A 25-MOS driver: plain step from the precharged top plate, bottom
+       plate to S through a plain NMOS after 1.5 ns, non-overlapping reset
+       and connection, G pull-down only after the bottom-plate reset.
+   * - A long-channel delay inverter kicked its own output 0.12 V outside
+       the rails.
+     - Gate-drain capacitance of the long device.
+     - A minimum inverter with an rhigh and MIM delay.
+   * - The bottom-plate reset, driven from the NAND, drew 2.7 fC from S at
+       every turn-off.
+     - It turned on one gate before the connection to S let go.
+     - hold = nor(late, ckd) drives the reset, so the two never overlap.
+   * - A long or stacked top-plate recharge device raised the demodulator
+       switch's Ron at slow from 13 to 17 to 34 kohm.
+     - It also supplies most of G's charge during the plain step, and a weak
+       one lets the top plate sag.
+     - Kept at minimum length. It leaks about 1 nA at fast, which is paid
+       from S (7.2 fC per firing at fast).
+   * - The offset bench's second record, after a reset in the same deck,
+       had no clock phases, and the edge check refused it.
+     - The co-simulated clock generator does not restart after a reset, and a
+       second instance of it in one deck gets no ports.
+     - One run with two cores on one clock generator, one at Vin = 0 and one
+       at +1 mV.
+   * - The chain record at tt was refused for a time grid that does not
+       increase.
+     - ngspice's raw grid held one time point twice at a breakpoint.
+     - A raw-grid record keeps the later of two equal points, and a uniform
+       record still refuses them (tests/test_records.py).
+   * - In the chain at fast, 0.6 ms, the transistor view lost CHA edges from
+       517 us, although the same netlist alone keeps every edge for 100 us.
+     - Not found yet.
+     - Open. The edge check refuses the record, so no wrong figure is
+       printed.
+   * - At tt the chain reads 41.0 dB on pair A and 38.4 dB on pair B over
+       0.3 to 0.6 ms.
+     - After the supply-ramp start the P line dips by 230 mV at 100 us, and
+       its tail is still in the short window.
+     - Open. The start needs its remaining floating nodes stated, or a
+       longer record.
 
 2 Simulation time
 =================
 
-The CPU seconds per chopping period of one chain run at slow (review finding
-R1) have not been measured yet, because the chain does not simulate as a whole
-yet. The record lengths in benches/ follow the architecture's plan and are to
-be checked against that measurement.
+The table gives the CPU seconds of one chopping period (20 us) for each view,
+measured on this machine with one thread per ngspice run. The record lengths
+of the benches were fixed from these figures.
 
-3 State of the first cut
-========================
+.. list-table::
+   :header-rows: 1
+   :widths: 45 15 40
 
-The gm/ID tables, the measurement package with its tests, the chain benches,
-the top level and the clock generator's RTL and synthesis are in the project.
-The bias, OTA and gain-stage netlists in spice/ are first cuts that have not
-yet been run by a bench of the project. The bootstrapped driver, the chopper
-and the demodulator are not in the project yet.
+   * - Circuit and view
+     - CPU s per period
+     - Run
+   * - Clock generator alone, transistor view, tt
+     - 20 to 22
+     - clkview, 100 us from reset
+   * - Clock generator alone, co-simulation view, tt
+     - 2.3 to 2.7
+     - clkview_cosim, 100 us from reset
+   * - Chain, transistor view, first-cut drivers, tt
+     - 70
+     - 60 us from reset in 212 s (scratch copy of chain)
+   * - Chain, transistor view, first-cut drivers, slow
+     - 63
+     - 60 us from reset in 190 s (scratch copy of chain)
+   * - Chain, transistor view, lean demodulator driver, tt
+     - 38
+     - 60 us from reset in 115 s, machine shared
+   * - Chain, transistor view, slow (review finding R1)
+     - 63 (first-cut drivers); no full run yet
+     - the slow chain stops at 67.5 us with the present drivers
+   * - Chain, transistor view, tt
+     - 52
+     - chain at tt, 0.6 ms in 1559 s
+   * - Chain, transistor view, fast
+     - 48
+     - chain at fast, 0.6 ms in 1438 s
+   * - Chain from a supply ramp, transistor view, tt
+     - 44
+     - supply at tt, 0.3 ms in 658 s
+   * - Chain, co-simulation view, first-cut drivers, tt
+     - 11.9
+     - bw at tt, 1.6 ms in 952 s
+   * - Two cores on one co-simulated clock generator, slow, -40 C
+     - 14.9
+     - offset at slow, 0.5 ms in 372 s
+   * - Demodulator alone with ideal phases, tt
+     - 3.6
+     - benches/demod.sp, 1.6 ms in 287 s
+
+The transistor view reproduces the RTL's edges only with gear and reltol=1e-4
+(section 1), which sets its cost. The lean demodulator driver (25 MOS in place
+of 40) roughly halved the chain's cost per period in both views, because the
+twelve drivers held as many transistors as the clock generator.
+
+The records are 0.6 ms for chain (fit over 0.3 to 0.6 ms), 0.3 ms for supply
+(average over 0.1 to 0.3 ms), 0.5 ms for offset with two cores, 1.6 ms for bw
+and 2 ms for powerup. From the table, one CI run costs about 245 CPU minutes:
+chain 3 x 26, supply 11, offset 16 x 6, bw 3 x 10, powerup 12, clock
+generator benches 7 and block benches 5. That is over the 200 minutes that
+the CPU budget allows, so the budget is not met yet (review finding T6). The
+largest share is the sixteen offset samples, each of which runs two cores.
+
+
+3 Open items
+============
+
+Every item below also stands in signoff/pending.
+
+* Start-up at slow. From a supply ramp with no start values, the gain stage
+  at slow, -40 C settles with its OTA inputs near 9 mV and its outputs near
+  0.46 V, and the chain then passes the input at a gain of about 1 (bw at
+  slow, co-simulation view). The OTA inputs are floating nodes whose DC level
+  comes only from the reset switches and the DC feedback element, and in
+  reset they follow the OTA outputs, which start from 0 V. The chain benches
+  therefore state the OTA inputs' start value (VCM), and the powerup bench
+  keeps the case without it. A start-up aid that pulls the OTA inputs to VCM
+  during reset is the next step.
+* Oxide. The drive bench reads 1.38 to 1.41 vdd, set by the switches' gate
+  against their bulk at VSS. The switches need their own isolated p-well with
+  the bulk at the channel, and the driver's bottom-plate dips (50 to 100 mV)
+  must go.
+* The chopper keeps the first-cut driver, because the lean driver at the
+  chopper's sizes stopped every chain run with 'timestep too small'.
+* A reset asserted mid-run can pulse one demodulator phase in the gate
+  netlist (clkgen bench).
+* The CPU budget of CI (section 2).
+* The transistor view of the clock generator depends on reltol=1e-4 to give
+  the right edges. The cause within the flip-flops' netlist was not found.

@@ -12,9 +12,7 @@ the plan before design work started. The second round's cases (S1 to S3) came
 after the plan had been fixed and are folded into the first cut of the blocks.
 
 The table below gives each failing case, its severity, the fix, and the test or
-run that covers it. The chain does not simulate yet, so only the meas/ tests
-named below have been run. Every other covering run is written into the plan
-of benches, and its row stands in signoff/pending until it has run. "Open"
+run that covers it. Section 3 gives the state of each covering run. "Open"
 marks a covering bench that is not written yet.
 
 .. list-table::
@@ -55,15 +53,16 @@ marks a covering bench that is not written yet.
      - high
      - A DC feedback element whose conductance is set by a replica bias
        current, a reset switch across each Cfb, and the droop term in the model.
-     - chain at fast (row gain_200hz); benches/gainstage_droop.sp prints the
-       quarter-2 average over (Cin/Cfb) Vin at fast and the input common-mode
-       error at slow, -40 C.
+     - chain at fast (row gain_200hz); benches/gainstage_tran.sp prints the
+       quarter-2 average over (Cin/Cfb) Vin (droop_ratio) and the OTA input's
+       offset from VCM (vin_offset_mv) at each corner.
    * - R5
      - The OTA's closed-loop output resistance (about 170 kohm) adds to the
        line resistor, so a resistor sized alone gives 1.44 kHz at slow.
      - high
      - R_line = rhigh + Ron + Zo in the sizing, centre at 2.54 kHz.
-     - bw at every corner (row bandwidth); benches/gainstage_zo.sp prints Zo.
+     - bw at every corner (row bandwidth); benches/noise.sp prints Zo at
+       50 kHz (zo_kohm).
    * - R6
      - Drivers referenced to the capacitor side take their boost charge from
        the read capacitor, 2.6 to 8 uV of ripple at slow.
@@ -79,7 +78,8 @@ marks a covering bench that is not written yet.
      - medium
      - The noise estimate folds .noise with the Fourier coefficients of the
        read weight and adds the path-resistor term.
-     - Open: the noise bench is not built yet (row noise).
+     - benches/noise.sp prints the gain-stage term, the path-resistor term
+       and their sum (row noise).
    * - R8
      - A DFT window that opens after 3.9 slow time constants biases the
        first-order fit by -1%.
@@ -130,9 +130,189 @@ marks a covering bench that is not written yet.
      - tests/test_figures.py (both orders, swapped pair); chain, bw and offset
        benches.
 
+The third round read the first landing and the clock generator's two views,
+and a fourth set of cases came from the first cut of the gain stage measured
+alone. Their rows follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - T1
+     - The clock generator's transistor view gives a wrong phase sequence
+       under ordinary solver settings, and every figure of such a run still
+       looks plausible.
+     - high
+     - A buffer cell on CLK, 100 ps bench clock edges, gear with
+       reltol=1e-4 in the transistor-view decks. Every chain record checks
+       its own edges (meas/edges.py) and is refused when one is off.
+     - tests/test_edges.py (a late edge, a missing edge, a short gap, each
+       refused); clkview at every corner.
+   * - T2
+     - The transistor view costs tens of seconds of CPU per chopping period,
+       so long records in that view do not fit CI.
+     - high
+     - A co-simulation view (state machine in Icarus through d_cosim,
+       output stage as transistors) for offset, bw and powerup; function
+       rows and supply stay on transistors.
+     - clkview_cosim at every corner; CPU per period in the design notes.
+   * - T3
+     - A co-simulation view with the delay cells in Icarus would switch CHA
+       and CHB in one time step.
+     - high
+     - The output stage is its own RTL module and stays transistors in both
+       views.
+     - clkview and clkview_cosim print the smallest CHA to CHB gap (rows
+       clkview_gap, cosim_gap).
+   * - T4
+     - At connect the bus and the path capacitor differ by up to the whole
+       swing, or by VCM at power-up, so a driver that boosts at once puts
+       more than vdd across the switch's oxide.
+     - medium
+     - The driver lifts G to a plain VDD first and moves its bottom plate to
+       S about 1.5 ns later.
+     - benches/drive.sp starts the 10 pF at 0 V and at the opposite end of
+       the swing (row oxide, still open, see section 3).
+   * - T5
+     - A bus-referenced driver's boost charge lands on the read capacitor.
+     - medium
+     - Small bottom-plate devices, no overlap between the bottom-plate reset
+       and its connection to S.
+     - benches/drive.sp prints the charge per firing and its match; offset
+       and ripple rows at slow.
+   * - T6
+     - The planned records add up to more than CI's CPU budget.
+     - high
+     - Short records from stated start values, the co-simulation view for
+       long records, record lengths sized from the measured CPU per period.
+     - CI's printed wall time and the CPU per period in the design notes.
+   * - T7
+     - RSTN rising on a CLK edge leaves the synchroniser to event order.
+     - low
+     - RSTN is released at 5.6 us, between edges, in every chain bench.
+     - clkview at every corner.
+   * - T8
+     - A Vgs-replica VCM moves opposite to what the swing needs at slow and
+       fast, and a cascode loses its Vds at the output peak.
+     - high
+     - VCM is divided from the supply as vdd/2, so the swing keeps equal
+       room to both rails.
+     - benches/ota_op.sp prints the least Vds - Vdsat at both output peaks
+       (own row headroom) at every corner.
+   * - T9
+     - The first DC feedback element put the high-pass corner near 3 kHz and
+       peaked 7 dB at slow.
+     - high
+     - A replica-biased element with its replica's drain held by a follower,
+       and a filter ahead of it that keeps it linear.
+     - benches/noise.sp prints the high-pass corner (own row dcfb_corner)
+       and the peaking at every corner.
+   * - T10
+     - The gain stage loses up to 1.3 dB with the line held connected.
+     - medium
+     - Open-loop gain checked against the loss that the chain shows.
+     - chain at every corner (row gain_200hz).
+
 2 Change to the plan
 ====================
 
 S2 adds one output to the clock generator. The port list of intac_clkgen is
 CLK RSTN CHA CHB PH1 PH2 PH3 PH4 GRSTN VDDD VSS, and GRSTN drives the RSTN port
 of intac_gainstage in intac_top.
+
+The chopper's four drivers are their own subcircuit, intac_chopdrv, the first
+cut of the bootstrapped driver. The demodulator's eight drivers are the lean
+intac_bootdrv. This change has had no review of its own yet.
+
+The offset bench runs two cores on one co-simulated clock generator, one at
+Vin = 0 and one at +1 mV, because the co-simulator neither restarts after a
+reset nor runs twice in one deck.
+
+3 State of the covering runs
+============================
+
+The covering runs were run on the schematic, one bench at a time with
+`signoff sim`, and then all together in CI. The table gives what each showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Findings
+     - Result of the covering run
+   * - R1, T2, T6
+     - CPU per chopping period of each view in the design notes, section 2.
+       The CI total is over the CPU budget, and stays open.
+   * - R2, T8
+     - ota_op: least Vds - Vdsat 69, 61 and 71 mV at tt, slow and fast. The
+       chain at slow has no gain figure yet (start-up, design notes section 3).
+   * - R3
+     - loops: CMFB phase margin 79 to 82 deg, with +5 mV DC applied.
+   * - R4, T9
+     - gainstage_tran: quarter-2 ratio 0.87 to 0.93 loaded; noise: high-pass
+       corner 241 to 393 Hz, no peaking above 0.5 dB.
+   * - R5
+     - noise prints Zo (99 to 131 kohm); bw 2.66 kHz at tt and 4.14 kHz at
+       fast, slow refused (start-up).
+   * - R6, T5
+     - drive: 1.2 to 3.3 fC per firing at tt and slow, 7.2 fC at fast, where
+       leakage of the top-plate recharge device is paid from S. Over the
+       0.5 fC target, open.
+   * - R7
+     - noise: 24.2 nV/rtHz at tt with its terms.
+   * - R8
+     - tests/test_bandwidth.py.
+   * - R9
+     - tests/test_chopper.py refuses a decaying staircase; the offset bench
+       refused its own still-settling window at slow while the start-up was
+       wrong.
+   * - S1, T4
+     - drive starts the capacitor at 0 V and at the opposite end of the
+       swing; the channel sees at most 0.95 vdd. Row oxide still open (gate
+       against bulk), see signoff/pending.
+   * - S2
+     - The precharge quarter is in the clock generator and the clkgen bench
+       checks it. The powerup bench at slow has no figure yet.
+   * - S3
+     - tests/test_figures.py; the bw run at slow refused an inverted pair B.
+   * - T1, T3, T7
+     - clkview and clkview_cosim: no edge off at any corner, gaps 1.26 to
+       1.87 ns; tests/test_edges.py.
+   * - T10
+     - chain at tt and fast (row gain_200hz).
+
+4 Cases of the second review of the plan
+========================================
+
+Three further cases were read from the plan and the specification without a
+simulation. Each held for the plan as it then stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - No.
+     - Case
+     - State
+   * - 1
+     - A driver referenced ahead of the line resistor puts more than vdd
+       across the switch's oxide after a full-scale step or at power-up, and a
+       drive bench with S held constant cannot show it.
+     - The same as S1. The drivers are bus-referenced with a plain first step,
+       and the drive bench starts the capacitor at 0 V and at the opposite
+       end. The row oxide is still missed for another cause (gate against
+       bulk) and is listed.
+   * - 2
+     - After power-up the OTA input common mode sits below the input pair's
+       headroom for 30 to 300 ms, hidden by preset Cin plates.
+     - The same as S2, fixed by the precharge quarter. The powerup bench
+       then found a second start-up fault at slow (OTA inputs near 0 V from a
+       supply ramp), which is listed.
+   * - 3
+     - No figure covers output pair B.
+     - The same as S3, fixed in meas/ with tests.

@@ -74,3 +74,22 @@ def test_uneven_grid_fails():
 def test_empty_record_fails():
     with pytest.raises(RecordError, match="empty"):
         parse_wrdata("time vin\n", ("vin",))
+
+
+def test_raw_grid_keeps_later_of_repeated_point():
+    text = "time a\n0 1\n1e-9 2\n1e-9 3\n2e-9 4\n"
+    record = parse_wrdata(text, ("a",), uniform=False)
+    assert list(record.time) == [0, 1e-9, 2e-9]
+    assert list(record["a"]) == [1, 3, 4]
+
+
+def test_raw_grid_going_back_fails():
+    text = "time a\n0 1\n2e-9 2\n1e-9 3\n3e-9 4\n"
+    with pytest.raises(RecordError, match="monotonically"):
+        parse_wrdata(text, ("a",), uniform=False)
+
+
+def test_uniform_record_with_repeated_point_fails():
+    text = "time a\n0 1\n1e-9 2\n1e-9 3\n2e-9 4\n"
+    with pytest.raises(RecordError, match="monotonically"):
+        parse_wrdata(text, ("a",))

@@ -23,25 +23,33 @@ capacitors cancel the amplifier's offset.
 
 ## 2 Results
 
-The table below gives every row of the specification and the state of its
-figure. No figure has been measured on the chain yet, because the chain does
-not simulate as a whole yet. Every open item stands in signoff/pending with its
-reason, and CI prints that list.
+The table below gives every row of the specification with its figure at each
+corner run so far. Every figure comes from the schematic (no block is drawn
+yet) and from the bench named in the last column, run with
+`signoff sim signoff/intac.toml BENCH --corner C` on the committed netlists;
+CI's own run prints the same rows. Every row not met stands in
+signoff/pending with its reason, and CI prints that list.
 
-| Row | Limit | Figure | Source |
-|---|---|---|---|
-| function_tt, gain_200hz | 37 to 39 dB | not measured | chain, schematic |
-| offset | 30 uV max, 8 samples | not measured | offset, schematic |
-| ripple | 10 uV max (stretch 2 uV) | not measured | offset, schematic |
-| bandwidth | 1.5 to 4.5 kHz | not measured | bw, schematic |
-| supply | 180 uA max at tt | not measured | supply, schematic |
-| oxide | 1.0 vdd max | not measured | drive, schematic |
-| ota_pm, cmfb_pm | 55 deg min | not measured | loops, schematic |
-| noise | 40 nV/rtHz max (stretch 25) | not measured | noise, schematic estimate |
-| model_gain | 0.3 dB max | not built | model |
-| clkgen_bench, clkgen_reset | 0 | not measured | Icarus |
-| flow_setup, flow_hold, flow_route | 0 ns min, 0 | not built | OpenROAD |
-| powerup_gain (own row) | 37 to 39 dB at slow | not measured | powerup, schematic |
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| function_tt, gain_200hz | 37 to 39 dB | not met: 41.0 dB pair A, 38.4 dB pair B (start transient in the window) | not met: run stops at 67.5 us | not met: record refused (edges lost from 517 us); 38.24 dB before | chain (transistor view) |
+| offset | 30 uV max, 8 samples at slow, -40 C and 85 C | | no figure yet | | offset (co-simulation view) |
+| ripple | 10 uV max (stretch 2 uV) | | no figure yet | | offset |
+| bandwidth | 1.5 to 4.5 kHz | 2.66 kHz | refused (pair B inverted) | 4.14 kHz | bw (co-simulation view) |
+| supply | 180 uA max | 98.9 uA | | | supply (transistor view) |
+| oxide | 1.0 vdd max | 1.41 | 1.38 | 1.39 | drive |
+| ota_pm | 55 deg min | 101 deg | 99 deg | 106 deg | loops |
+| cmfb_pm | 55 deg min | 80 deg | 79 deg | 82 deg | loops |
+| noise | 40 nV/rtHz max (stretch 25), estimate | 24.2 | | | noise (.noise folded with the read weight) |
+| model_gain | 0.3 dB max | not built | | | model |
+| clkgen_bench, clkgen_reset | 0 | 0 and 0 | | | clkgen (Icarus, RTL and netlist) |
+| flow_setup, flow_hold, flow_route | 0 ns min, 0 | not built | | | flow |
+
+The project's own rows are met as follows: headroom (least Vds - Vdsat in the
+OTA at both output peaks) 69, 61 and 71 mV; dcfb_corner 280, 241 and 393 Hz;
+the clock generator's transistor view and co-simulation view with no edge off
+the phase table at any corner and chopper gaps of 1.26 to 1.87 ns; powerup_gain
+at slow not met. The demodulator alone (benches/demod.sp) gives 2.56 kHz at tt.
 
 ## 3 Set-up and use
 
@@ -70,12 +78,13 @@ signoff/pending.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a file, intac_top at the top |
+| spice/ | one subcircuit a file, intac_top at the top; the chopper's own driver is intac_chopdrv |
 | rtl/, syn/ | the clock generator and its Yosys synthesis to sg13g2_stdcell |
 | benches/ | ngspice decks; benches/include holds the chain fixture |
 | meas/ | figure extraction (sine fit, offset and ripple, bandwidth fit) |
 | sizing/ | gm/ID sweep of the kit devices and its generated tables |
 | signoff/ | configuration, locked limits, pending list |
 | tests/ | pytest tests of meas/, with cases/ |
+| benches/clkgen/ | Icarus benches of the clock generator's RTL and netlist |
 | doc/ | design review and design notes |
 | tools/ | set-up and netlist helpers |
