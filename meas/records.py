@@ -79,14 +79,12 @@ def parse_wrdata(text, names, uniform=True):
 
     # ngspice's own time grid can hold one time point twice at a breakpoint,
     # so a raw-grid record keeps the later of two equal points.
-    if not uniform and np.any(steps < 0):
+    if np.any(steps < 0) or (uniform and np.any(steps == 0)):
         raise RecordError("time does not increase monotonically")
-    if not uniform and np.any(steps == 0):
+    if np.any(steps == 0):
         keep = np.append(steps > 0, True)
         data, time = data[keep], time[keep]
         steps = np.diff(time)
-    if np.any(steps <= 0):
-        raise RecordError("time does not increase monotonically")
     if uniform and np.max(np.abs(steps - steps[0])) > 1e-3 * steps[0]:
         raise RecordError("time grid is not uniform (linearize the vectors before wrdata)")
 

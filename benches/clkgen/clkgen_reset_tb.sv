@@ -13,26 +13,7 @@ module clkgen_reset_tb;
     localparam realtime ASSERT_LAG  = 300ns;
     localparam realtime RELEASE_LAG = 900ns;
 
-    logic CLK, RSTN;
-    wire  CHA, CHB, PH1, PH2, PH3, PH4, GRSTN;
-
-    intac_clkgen dut (
-        .CLK   (CLK),
-        .RSTN  (RSTN),
-        .CHA   (CHA),
-        .CHB   (CHB),
-        .PH1   (PH1),
-        .PH2   (PH2),
-        .PH3   (PH3),
-        .PH4   (PH4),
-        .GRSTN (GRSTN)
-    );
-
-    clkgen_checker monitor (
-        .CLK     (CLK),
-        .RSTN    (RSTN),
-        .OUTPUTS ({CHA, CHB, PH1, PH2, PH3, PH4, GRSTN})
-    );
+    `include "clkgen_dut.svh"
 
     // ------------------------------------------------------------------------
     // Clock

@@ -12,26 +12,7 @@ module clkgen_tb;
 
     localparam realtime RELEASE = 5600ns;
 
-    logic CLK, RSTN;
-    wire  CHA, CHB, PH1, PH2, PH3, PH4, GRSTN;
-
-    intac_clkgen dut (
-        .CLK   (CLK),
-        .RSTN  (RSTN),
-        .CHA   (CHA),
-        .CHB   (CHB),
-        .PH1   (PH1),
-        .PH2   (PH2),
-        .PH3   (PH3),
-        .PH4   (PH4),
-        .GRSTN (GRSTN)
-    );
-
-    clkgen_checker monitor (
-        .CLK     (CLK),
-        .RSTN    (RSTN),
-        .OUTPUTS ({CHA, CHB, PH1, PH2, PH3, PH4, GRSTN})
-    );
+    `include "clkgen_dut.svh"
 
     // ------------------------------------------------------------------------
     // Clock

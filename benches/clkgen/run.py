@@ -48,7 +48,7 @@ def run_bench(bench, view, design, models, work):
 
     # iverilog reports the kit's ifnone specify paths as unsupported and still
     # compiles, so only its exit code is judged.
-    command = ["iverilog", "-g2012", "-o", str(image), "-s", bench] + [str(f) for f in files]
+    command = ["iverilog", "-g2012", "-I", str(HERE), "-o", str(image), "-s", bench] + [str(f) for f in files]
     result = subprocess.run(command, capture_output=True, text=True)
     compile_log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
