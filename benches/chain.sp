@@ -4,11 +4,15 @@ INTAC chain, 200 Hz full-scale sine
 * ==============================================================================
 
 .param vdd=1.2
-* The supplies ramp from 0 V over 2 us with RSTN low, because the operating
-* point of the whole chain at full supply ends in NaN at slow, -40 C. The
+* The analog supply and the bridge start at full value from the operating
+* point, with RSTN low. The digital supply starts at half its value and
+* ramps to full over 2 us: the operating point with the clock generator's
+* flip-flops at full supply ends in NaN at slow, -40 C, and from 0 V the
+* chopper drivers' wells sat below the bridge common mode, which stopped the
+* co-simulated offset deck at 0.7 us with 'timestep too small'. The
 * precharge quarter then sets the Cin plates, and the path capacitors keep
 * their stated start values.
-.param trst=5.6u rampfrom=0 tramp=2u
+.param trst=5.6u rampfrom=1 rampdfrom=0.5 tramp=2u
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -21,12 +25,15 @@ INTAC chain, 200 Hz full-scale sine
 * Stimulus
 * ------------------------------------------------------------------------------
 
-* The sine starts at its +5 mV peak, where the filtered output of a settled
-* chain is nearest its DC value, and the path capacitors start there (icd is
-* a nominal gain of 80 times 5 mV over 2). Started at zero, the 0.3 ms
-* baseband tail at slow reads more than 1 dB high in a short window.
-vsigp inp bp sin(0  2.5m 200 0 0 90)
-vsign inn bn sin(0 -2.5m 200 0 0 90)
+* The sine starts at 0 V, where its slope is steepest, so the fit over a
+* short window rests on the slope rather than on the curvature near a peak.
+* Each path capacitor starts at the lag of the settled output there: about
+* -0.075 of the 0.4 V full-scale output for a 60 us baseband time constant,
+* -30 mV across a pair, so icd is -15 mV. Started at the +5 mV peak, the
+* fit rested on the curvature of a short arc, and a start transient of a few
+* mV moved it by more than 1 dB.
+vsigp inp bp sin(0  2.5m 200)
+vsign inn bn sin(0 -2.5m 200)
 
 * A 1 Tohm shunt on every node (1 pA/V) carries the solver through the
 * chopper drivers' bootstrap edges. Without it the run stopped at 149 us with
@@ -36,7 +43,7 @@ vsign inn bn sin(0 -2.5m 200 0 0 90)
 .control
 set num_threads=1
 
-alterparam icd = 200m
+alterparam icd = -15m
 reset
 
 save v(inp) v(inn) v(outap) v(outan) v(outbp) v(outbn)
@@ -45,10 +52,18 @@ tran 50n 0.6m 0 100n
 rusage time
 
 * A run that stops early would still linearize to its full length, so the
-* records are written only when it reached its end.
+* records are written only when it reached its end. They are also refused
+* when the operating point lost the stated start values: when it does not
+* converge, ngspice falls back to a transient operating point that drops
+* every .ic (seen at slow with the digital supply at half its value). Pair A
+* starts at 2 icd = -30 mV.
 let reached = time[length(time) - 1]
+let start_error = abs(v(outap)[0] - v(outan)[0] + 30m)
 if reached < 0.5999e-3
   echo "chain: run stopped at $&reached s"
+else
+if start_error > 1m
+  echo "chain: the start values were lost, pair A started $&start_error V off"
 else
   let vin  = v(inp) - v(inn)
   let outa = v(outap) - v(outan)
@@ -65,6 +80,7 @@ else
   wrdata chain_edges.dat clk rstn cha chb ph1 ph2 ph3 ph4 grstn
   linearize vin outa outb
   wrdata chain.dat vin outa outb
+end
 end
 .endc
 

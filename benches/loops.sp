@@ -50,7 +50,7 @@ vtn   gn  gni dc 0 ac 0
 itp   0   gp  dc 0 ac 0
 itn   0   gn  dc 0 ac 0
 xcore gpi gni outp outn cmsi vcm vbn vbp vcn vcp vdda 0 intac_ota_core
-xavg  outp outn cmso 0 intac_ota_avg
+xavg  outp outn cmso vdda 0 intac_ota_avg
 vtc   cmso cmsi dc 0 ac 0
 itc   0    cmso dc 0 ac 0
 

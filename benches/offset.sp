@@ -4,11 +4,11 @@ INTAC chain, input offset and ripple
 * ==============================================================================
 
 .param vdd=1.2
-* The supplies ramp from 0 V over 2 us with RSTN low, because the operating
-* point of the whole chain at full supply ends in NaN at slow, -40 C. The
-* precharge quarter then sets the Cin plates, and the path capacitors keep
-* their stated start values.
-.param trst=5.6u rampfrom=0 tramp=2u
+* The analog supply and the bridge start at full value from the operating
+* point, with RSTN low; the digital supply starts at half its value and
+* ramps to full over 2 us, as in the chain bench. The precharge quarter then
+* sets the Cin plates, and the path capacitors keep their stated start values.
+.param trst=5.6u rampfrom=1 rampdfrom=0.5 tramp=2u
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ

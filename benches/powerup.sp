@@ -4,7 +4,7 @@ INTAC chain, 200 Hz sine after a cold power-up
 * ==============================================================================
 
 .param vdd=1.2
-.param trst=25.6u rampfrom=0 tramp=20u
+.param trst=25.6u rampfrom=0 rampdfrom=0 tramp=20u
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ

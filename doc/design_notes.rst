@@ -60,9 +60,10 @@ fix. Figures in this table come from block or chain benches on the schematic.
        was in.
      - The clock generator's cells reach NaN during Newton iterations at
        -40 C with every supply at its full value.
-     - The chain benches ramp their supplies from 0 V over 2 us with RSTN
-       low. The operating point at 0 V converges, and the path capacitors
-       keep their stated start values.
+     - The chain benches ramped their supplies from 0 V over 2 us with
+       RSTN low. Once the bias had its start-up (below), the operating point
+       with the analog supply at full value converged at slow, and only the
+       digital supply ramps now, from half its value (next entries).
    * - The chain stopped with 'timestep too small' at the bridge node after
        one to eight periods, at every corner.
      - No capacitance on the input pins, and nodes between stacked off
@@ -73,9 +74,10 @@ fix. Figures in this table come from block or chain benches on the schematic.
    * - The chain gain read more than 1 dB high at slow in a 0.3 ms window.
      - With the sine starting at zero, the baseband's start transient
        (94 us at slow) is taken up by the fit's free slope.
-     - The sine starts at its peak with the path capacitors at their DC
+     - The sine started at its peak with the path capacitors at their DC
        share, and the short window is fitted without a slope
-       (tests/test_sine.py).
+       (tests/test_sine.py). The peak start was later dropped (see the
+       entry on the fit over a short arc).
    * - The first bootstrapped driver put 1.10 vdd across its own oxide and
        drew 3.6 fC per firing from S, with about 40 MOS.
      - Its bottom plate was kicked to -0.12 V at turn-off, and its RC delay
@@ -113,12 +115,70 @@ fix. Figures in this table come from block or chain benches on the schematic.
      - Not found yet.
      - Open. The edge check refuses the record, so no wrong figure is
        printed.
-   * - At tt the chain reads 41.0 dB on pair A and 38.4 dB on pair B over
-       0.3 to 0.6 ms.
-     - After the supply-ramp start the P line dips by 230 mV at 100 us, and
-       its tail is still in the short window.
-     - Open. The start needs its remaining floating nodes stated, or a
-       longer record.
+   * - At tt the chain read 41.0 dB on pair A and 38.4 dB on pair B over
+       0.3 to 0.6 ms, with a 230 mV dip on the P line at 100 us; at slow the
+       chain had a gain near 0 in every view.
+     - The bias's cascode loop (xm9, xm3, xm4) also holds with no current:
+       VCN at 0 keeps xm9 off, VBP sits at VDDA and keeps xm3 off. With the
+       OTA's gate load on VBP it stayed there after a supply ramp: VCN read
+       10 to 40 mV for the first 40 us at tt (scratch run of the chain,
+       co-simulation view), and at slow it did not start within the record.
+       An operating point at full supply also found the dead state.
+     - A start-up in intac_bias: a weak long PMOS lifts a node that VCN's
+       mirror pulls down once running, and that node drives an NMOS that pulls
+       VBP down while VCN is low. The startup bench gives VCN 426, 477 and
+       382 mV 10 us after a 20 us ramp at tt, slow and fast, and the powerup
+       bench at slow, -40 C then read 38.01 dB from a cold start (runs
+       build/dev, before the final CI run).
+   * - After the supply ramp the OTA outputs, and with them the OTA inputs
+       in reset, rose 0.2 V above VCM just before RSTN released them
+       (startup bench, tt).
+     - The CMFB averager's 8 pF to VSS and VCM's 0.94 pF to VSS started at
+       0 V and lagged the ramp by different amounts, so the CMFB saw an error
+       of about 30 mV at the end of the ramp and drove the outputs for tens
+       of us, since the averager's low-frequency path is a 64 us pole.
+     - Both capacitors are split in halves to VSS and VDDA, so both nodes
+       ride at vdd/2 during a ramp. The OTA inputs now sit 55, 85 and 17 mV
+       above VCM 100 us after the release at tt, slow and fast (startup
+       bench, printed, not judged). A reset that holds the inputs at VCM
+       itself is still to come.
+   * - A reset pull-up on the replica's drain, with the replica's source
+       opened in reset, made the DC feedback element's gate VG settle in 50
+       to 100 us at slow and fast, but still not at tt.
+     - On release the replica dumped its current into VCM (7 mV step), the
+       OTA outputs jumped 0.26 V in common mode, and the first path phases
+       sampled the jump, which left a 100 uV input-referred start error in
+       the offset window. At minimum length the pull-up's off current at
+       fast, 85 C also moved the high-pass corner to 654 Hz.
+     - Not kept. VG still needs about 0.3 ms (slow, fast) to 0.6 ms (tt)
+       after a cold start, at the stack's 1 nA; the chain benches start from
+       an operating point that already holds it.
+   * - The chain fit over 0.3 to 0.6 ms moved by more than 1 dB with a
+       start transient of a few mV.
+     - With the sine starting at its peak, the window holds a short arc of
+       it, and the fit of amplitude and offset rests on its curvature.
+     - The sine starts at 0 V, where its slope is steepest, and the path
+       capacitors start at the settled output's lag there (icd = -15 mV).
+       The chain bench at tt then read 38.08 dB, 38.01 dB on pair B (run
+       build/dev/c_tt, transistor view, before the final CI run).
+   * - The chopper stopped the chain and the co-simulated benches at slow
+       with 'timestep too small' at the bridge node, at a CHA or CHB edge
+       (67.5 us in chain, 664 us in bw, 128.75 us from a ramp).
+     - The chopper alone reproduced it (962.5 us at slow, 482.5 us at 27 C),
+       3.6 ns after a CHB edge, as the request NAND of intac_chopdrv
+       switched. Nodes inside its logic stacks carried junction charge only
+       (one sat 0.17 V above VDD). 0.1 fF of wire on each still stopped it.
+     - 1 fF of wire on every internal node of intac_chopdrv: the chopper
+       alone then ran 2.5 ms at six process and temperature corners
+       (scratch runs).
+   * - From a digital supply ramped from 0 V with the analog supply at full
+       value, the co-simulated offset deck stopped at 0.7 us with 'timestep
+       too small' at the bridge node.
+     - The chopper drivers' wells sat below the bridge common mode while
+       VDDD was low.
+     - The digital supply starts at half its value in the chain, bw and
+       offset benches; the supply and powerup benches ramp every supply from
+       0 V together.
 
 2 Simulation time
 =================

@@ -101,5 +101,27 @@ xcw1  top    VSS    cparasitic c=0.2f
 xcw2  bot    VSS    cparasitic c=0.2f
 xcw3  G      VSS    cparasitic c=0.2f
 xcw4  gc     VSS    cparasitic c=1f
+* Every internal node also carries 1 fF of wire, a few um of metal. With
+* junction charge alone, the stacked nodes (nq2 sat 0.17 V above VDD) let the
+* request NAND's edge stop the chopper at slow with 'timestep too small' at
+* the bridge node, 3.6 ns after a CHB edge; 0.1 fF still stopped it. With
+* 1 fF the chopper alone ran 2.5 ms at six process and temperature corners.
+xcw5  ckb    VSS    cparasitic c=1f
+xcw6  slow   VSS    cparasitic c=1f
+xcw7  reqb   VSS    cparasitic c=1f
+xcw8  nq1    VSS    cparasitic c=1f
+xcw9  req    VSS    cparasitic c=1f
+xcw10 en     VSS    cparasitic c=1f
+xcw11 nq2    VSS    cparasitic c=1f
+xcw12 hold   VSS    cparasitic c=1f
+xcw13 nq3    VSS    cparasitic c=1f
+xcw14 enb    VSS    cparasitic c=1f
+xcw15 holdb  VSS    cparasitic c=1f
+xcw16 off    VSS    cparasitic c=1f
+xcw17 nq4    VSS    cparasitic c=1f
+xcw18 offb   VSS    cparasitic c=1f
+xcw19 pg     VSS    cparasitic c=1f
+xcw20 pu     VSS    cparasitic c=1f
+xcw21 nr     VSS    cparasitic c=1f
 
 .ends intac_chopdrv

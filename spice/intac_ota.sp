@@ -9,12 +9,16 @@
 * pair sits at VCM whatever the differential swing. An NMOS pair on the outputs
 * themselves loses its tail at the low output peak at slow. The averager is its
 * own subcircuit so the loop bench can break the CMFB loop at CMS.
-.subckt intac_ota_avg OUTP OUTN CMS VSS
+.subckt intac_ota_avg OUTP OUTN CMS VDDA VSS
 xr1    OUTP   CMS    VSS   rhigh w=0.5e-6 l=5408e-6                $ 16 Mohm, light differential load
 xr2    OUTN   CMS    VSS   rhigh w=0.5e-6 l=5408e-6                $ matched to xr1
 xc1    OUTP   CMS    cap_cmim w=6.3e-6 l=6.3e-6                     $ 60 fF, averager above the rhigh corner
 xc2    OUTN   CMS    cap_cmim w=6.3e-6 l=6.3e-6                     $ matched to xc1
-xc3    CMS    VSS    cap_cmim w=73e-6 l=73e-6                       $ 8 pF, sets the CMFB crossover
+* The 8 pF is split between the rails, so CMS rides at half the supply
+* during a supply ramp. Held at VSS, it started at 0 V, the loop drove both
+* outputs to VDDA for tens of us, and the OTA inputs followed them in reset.
+xc3    CMS    VSS    cap_cmim w=51.6e-6 l=51.6e-6                   $ 4 pF, half of the 8 pF that sets the CMFB crossover
+xc4    CMS    VDDA   cap_cmim w=51.6e-6 l=51.6e-6                   $ 4 pF, the other half, to VDDA
 xcw1   CMS    VSS    cparasitic c=3f
 .ends intac_ota_avg
 
@@ -78,5 +82,5 @@ xcw5  cmy VSS cparasitic c=3f
 * ------------------------------------------------------------------------------
 .subckt intac_ota INP INN OUTP OUTN VCM VBN VBP VCN VCP VDDA VSS
 xcore  INP INN OUTP OUTN cms VCM VBN VBP VCN VCP VDDA VSS intac_ota_core
-xavg   OUTP OUTN cms VSS intac_ota_avg
+xavg   OUTP OUTN cms VDDA VSS intac_ota_avg
 .ends intac_ota

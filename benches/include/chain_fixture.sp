@@ -6,9 +6,10 @@
 * Supplies
 * ------------------------------------------------------------------------------
 
-* rampfrom = 0 starts every supply from 0 V and ramps it over tramp
+* rampfrom = 0 starts the analog supply and the bridge excitation from 0 V and
+* ramps them over tramp; rampdfrom does the same for the digital supply
 vvdda vdda 0 pwl(0 {vdd*rampfrom} {tramp} {vdd})
-vvddd vddd 0 pwl(0 {vdd*rampfrom} {tramp} {vdd})
+vvddd vddd 0 pwl(0 {vdd*rampdfrom} {tramp} {vdd})
 vexc  exc  0 pwl(0 {vdd*rampfrom} {tramp} {vdd})
 
 * ------------------------------------------------------------------------------
