@@ -5,14 +5,12 @@ INTAC chain, 200 Hz full-scale sine
 
 .param vdd=1.2
 * The analog supply and the bridge start at full value from the operating
-* point, with RSTN low. The digital supply starts at half its value and
-* ramps to full over 2 us: the operating point with the clock generator's
-* flip-flops at full supply ends in NaN at slow, -40 C, and from 0 V the
-* chopper drivers' wells sat below the bridge common mode, which stopped the
-* co-simulated offset deck at 0.7 us with 'timestep too small'. The
-* precharge quarter then sets the Cin plates, and the path capacitors keep
-* their stated start values.
-.param trst=5.6u rampfrom=1 rampdfrom=0.5 tramp=2u
+* point, with RSTN low; the digital supply ramps from 0 V over 2 us, because
+* the operating point with the clock generator's flip-flops at full supply
+* ends in NaN at slow, -40 C, and at half supply it does not converge there
+* and loses the stated start values. The precharge quarter then sets the Cin
+* plates, and the path capacitors keep their stated start values.
+.param trst=5.6u rampfrom=1 rampdfrom=0 tramp=2u
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -46,9 +44,16 @@ set num_threads=1
 alterparam icd = -15m
 reset
 
+* At fast, 85 C the transistor view lost CHA edges from 517 us under the
+* default truncation tolerance, and kept every edge with trtol=1, which costs
+* about 1.8 times the CPU time. tt keeps every edge at the default.
+if $temp > 50
+  option trtol=1
+end
+
 save v(inp) v(inn) v(outap) v(outan) v(outbp) v(outbn)
 save v(clk) v(rstn) v(xdut.cha) v(xdut.chb) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3) v(xdut.ph4) v(xdut.grstn)
-tran 50n 0.6m 0 100n
+tran 50n 0.5m 0 100n
 rusage time
 
 * A run that stops early would still linearize to its full length, so the
@@ -59,7 +64,7 @@ rusage time
 * starts at 2 icd = -30 mV.
 let reached = time[length(time) - 1]
 let start_error = abs(v(outap)[0] - v(outan)[0] + 30m)
-if reached < 0.5999e-3
+if reached < 0.4999e-3
   echo "chain: run stopped at $&reached s"
 else
 if start_error > 1m

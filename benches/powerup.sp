@@ -19,7 +19,12 @@ INTAC chain, 200 Hz sine after a cold power-up
 vsigp inp bp sin(0  2.5m 200)
 vsign inn bn sin(0 -2.5m 200)
 
-.option method=gear reltol=1e-3 xtrtol=7 klu rshunt=1e12
+* trtol=1 holds the truncation error seven times tighter than the default.
+* At the default, runs at slow stopped with 'timestep too small' at a
+* chopper or demodulator edge (bw at 268.75 us, powerup at 977.5 us);
+* with it the powerup run at slow reached its end. It costs about 1.7 times
+* the CPU time.
+.option method=gear reltol=1e-3 xtrtol=7 klu rshunt=1e12 trtol=1
 
 .control
 set num_threads=1

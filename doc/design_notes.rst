@@ -126,10 +126,10 @@ fix. Figures in this table come from block or chain benches on the schematic.
        An operating point at full supply also found the dead state.
      - A start-up in intac_bias: a weak long PMOS lifts a node that VCN's
        mirror pulls down once running, and that node drives an NMOS that pulls
-       VBP down while VCN is low. The startup bench gives VCN 426, 477 and
-       382 mV 10 us after a 20 us ramp at tt, slow and fast, and the powerup
-       bench at slow, -40 C then read 38.01 dB from a cold start (runs
-       build/dev, before the final CI run).
+       VBP down while VCN is low. The startup bench gives VCN 427, 479 and
+       381 mV 10 us after a 20 us ramp at tt, slow and fast (row
+       bias_start), and the powerup bench at slow, -40 C read 38.01 dB from
+       a cold start in a development run before the other changes below.
    * - After the supply ramp the OTA outputs, and with them the OTA inputs
        in reset, rose 0.2 V above VCM just before RSTN released them
        (startup bench, tt).
@@ -138,10 +138,11 @@ fix. Figures in this table come from block or chain benches on the schematic.
        of about 30 mV at the end of the ramp and drove the outputs for tens
        of us, since the averager's low-frequency path is a 64 us pole.
      - Both capacitors are split in halves to VSS and VDDA, so both nodes
-       ride at vdd/2 during a ramp. The OTA inputs now sit 55, 85 and 17 mV
-       above VCM 100 us after the release at tt, slow and fast (startup
-       bench, printed, not judged). A reset that holds the inputs at VCM
-       itself is still to come.
+       ride at vdd/2 during a ramp. The OTA inputs still sit 73, 105 and
+       34 mV above VCM 100 us after the release at tt, slow and fast
+       (startup bench, printed, not judged): the averager still lags the
+       outputs during the ramp. A reset that holds the inputs at VCM itself
+       is still to come.
    * - A reset pull-up on the replica's drain, with the replica's source
        opened in reset, made the DC feedback element's gate VG settle in 50
        to 100 us at slow and fast, but still not at tt.
@@ -179,6 +180,27 @@ fix. Figures in this table come from block or chain benches on the schematic.
      - The digital supply starts at half its value in the chain, bw and
        offset benches; the supply and powerup benches ramp every supply from
        0 V together.
+   * - The transistor-view chain at slow stops with 'timestep too small'
+       at a CLK edge: at 67.5 us from a ramp of every supply or from the
+       digital supply ramp, at 77.5 us with trtol=1, and at 0.83 to 0.88 us
+       in some start variants. With the digital supply at half its value
+       the operating point does not converge, and ngspice's transient
+       operating point drops the stated start values.
+     - Not found. The failure sits on the CLK breakpoint itself, before any
+       cell output moves, and ngspice names the bridge node although
+       nothing near it moves at that instant. The clock generator alone
+       keeps every edge at slow (clkview).
+     - Open, listed under gain_200hz. Recorded attempts, each a chain run
+       at slow to 70 or 100 us (scratch decks): no node shunt, a 1 Gohm
+       shunt, klu, abstol=1e-10, vntol=1e-5, gmin=1e-11 and chgtol=1e-16
+       (each still stopped, most at 67.5 us); itl4=100 (from the digital
+       ramp, 0.88 us); trtol=1 (77.5 us);
+       the bridge signal in series with the lower arms and 10 ohm to the
+       pins (67.5 us); 1 pF on CLK and RSTN (stopped in the ramp); 1 fF of
+       wire on every internal net of the kit cells (67.5 us); a clock
+       without breakpoints, a tanh of a sine (6.2 us). The chain bench
+       refuses a record whose start values were lost.
+
 
 2 Simulation time
 =================

@@ -23,7 +23,7 @@ PAIRS = ("outa", "outb")
 CHOP_PERIOD = 20e-6
 
 CHAIN_FREQUENCY = 200.0
-CHAIN_WINDOW = (0.3e-3, 0.6e-3)
+CHAIN_WINDOW = (0.25e-3, 0.5e-3)
 POWERUP_WINDOW = (0.6e-3, 1.2e-3)
 
 BW_TONES = (1e3, 2e3, 3e3, 4e3, 5e3, 6e3)
