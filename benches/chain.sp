@@ -4,13 +4,13 @@ INTAC chain, 200 Hz full-scale sine
 * ==============================================================================
 
 .param vdd=1.2
-* The analog supply and the bridge start at full value from the operating
-* point, with RSTN low; the digital supply ramps from 0 V over 2 us, because
-* the operating point with the clock generator's flip-flops at full supply
-* ends in NaN at slow, -40 C, and at half supply it does not converge there
-* and loses the stated start values. The precharge quarter then sets the Cin
-* plates, and the path capacitors keep their stated start values.
-.param trst=5.6u rampfrom=1 rampdfrom=0 tramp=2u
+* Every supply and the bridge ramp from 0 V over 2 us with RSTN low, as on a
+* chip: the operating point with the clock generator's flip-flops at full
+* supply ends in NaN at slow, -40 C, and a digital supply ramped alone below
+* the bridge common mode stopped runs at tt with 'timestep too small' in the
+* ramp (the drivers' wells below their sources). The precharge quarter then
+* sets the Cin plates, and the path capacitors keep their stated start values.
+.param trst=5.6u rampfrom=0 rampdfrom=0 tramp=2u
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ

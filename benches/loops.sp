@@ -65,6 +65,12 @@ xrln  outn lcn 0 rhigh w=0.5e-6 l=338e-6
 xclp  lcp 0 cap_cmim w=81.6e-6 l=81.6e-6
 xcln  lcn 0 cap_cmim w=81.6e-6 l=81.6e-6
 
+* The operating point at slow, -40 C failed gmin and source stepping, and
+* ngspice's transient operating point left the replica loop (VG, rd) at a
+* third of its value and the outputs at the rail. A hint near the settled
+* replica loop lets source stepping converge; the hint is not a start value.
+.nodeset v(xfb.vg)=0.7 v(xfb.rd)=0.82
+
 .control
 set num_threads=1
 let ota_pm_deg = 180

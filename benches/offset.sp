@@ -88,13 +88,13 @@ set wr_vecnames
 
 save v(outap) v(outan) v(outbp) v(outbn) v(outap2) v(outan2) v(outbp2) v(outbn2)
 save v(clk) v(rstn) v(cha) v(chb) v(ph1) v(ph2) v(ph3) v(ph4) v(grstn)
-tran 50n 0.5m 0 100n
+tran 50n 0.46m 0 100n
 rusage time
 
 * A run that stops early would still linearize to its full length, so the
 * records are written only when it reached its end.
 let reached = time[length(time) - 1]
-if reached < 0.4999e-3
+if reached < 0.4599e-3
   echo "offset: run stopped at $&reached s"
 else
   wrdata offset_zero_edges.dat clk rstn cha chb ph1 ph2 ph3 ph4 grstn

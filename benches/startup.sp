@@ -3,10 +3,10 @@ INTAC bias and gain stage start-up from a supply ramp
 * startup.sp   Start-up of the self-biased cascode bias and the reset state
 * ==============================================================================
 
-* The bias's cascode loop (VCN, VBP) also holds with no current, and the gain
-* stage's replica loop (VG, rd) is charged by about 1 nA. This bench ramps the
-* supply from 0 V over 20 us with RSTN low, as the powerup bench does, with
-* the bias loaded by the gain stage and its OTA, and releases RSTN at 25.6 us.
+* The bias's cascode loop (VCN, VBP) also holds with no current. This bench
+* ramps the supply from 0 V over 20 us with RSTN low, as the powerup bench
+* does, with the bias loaded by the gain stage and its OTA, and releases RSTN
+* at 25.6 us.
 * It prints:
 *   vcn_mv   VCN 10 us after the ramp, 0 when the cascode loop has not started
 *   icm_mv   the OTA inputs' common mode less VCM, 100 us after the release

@@ -160,8 +160,13 @@ fix. Figures in this table come from block or chain benches on the schematic.
        it, and the fit of amplitude and offset rests on its curvature.
      - The sine starts at 0 V, where its slope is steepest, and the path
        capacitors start at the settled output's lag there (icd = -15 mV).
-       The chain bench at tt then read 38.08 dB, 38.01 dB on pair B (run
-       build/dev/c_tt, transistor view, before the final CI run).
+       From an operating point with the analog supply at full value the
+       chain at tt read 38.08 dB (pair B 38.01 dB, development run). From
+       the ramp of every supply that the bench now uses it reads 37.72 dB on
+       pair A and 37.56 dB on pair B over 0.25 to 0.5 ms (development run
+       build/dev/c5_tt, transistor view): the DC feedback element's gate is
+       still settling at tt, and the figure falls by about 0.3 dB when the
+       window starts 0.1 ms later.
    * - The chopper stopped the chain and the co-simulated benches at slow
        with 'timestep too small' at the bridge node, at a CHA or CHB edge
        (67.5 us in chain, 664 us in bw, 128.75 us from a ramp).
@@ -177,9 +182,11 @@ fix. Figures in this table come from block or chain benches on the schematic.
        too small' at the bridge node.
      - The chopper drivers' wells sat below the bridge common mode while
        VDDD was low.
-     - The digital supply starts at half its value in the chain, bw and
-       offset benches; the supply and powerup benches ramp every supply from
-       0 V together.
+     - The digital supply starts at half its value in the bw and offset
+       benches. In the transistor view that start does not converge at slow,
+       and a digital ramp from 0 V stopped the chain at tt at 0.49 us (CI run
+       of c07571d), so the chain, supply and powerup benches ramp every supply
+       from 0 V together.
    * - The transistor-view chain at slow stops with 'timestep too small'
        at a CLK edge: at 67.5 us from a ramp of every supply or from the
        digital supply ramp, at 77.5 us with trtol=1, and at 0.83 to 0.88 us
@@ -200,6 +207,14 @@ fix. Figures in this table come from block or chain benches on the schematic.
        wire on every internal net of the kit cells (67.5 us); a clock
        without breakpoints, a tanh of a sine (6.2 us). The chain bench
        refuses a record whose start values were lost.
+
+   * - The loops bench at slow gave no crossover (CI run of c07571d).
+     - Its operating point failed gmin and source stepping, and ngspice's
+       transient operating point left the replica loop at a third of its
+       value and the OTA outputs at the rail.
+     - A .nodeset hint near the settled replica loop (VG 0.7 V, rd 0.82 V):
+       source stepping then converges at every corner and the margins are
+       99 to 106 deg (OTA) and 79 to 82 deg (CMFB), as before.
 
 
 2 Simulation time
@@ -252,35 +267,57 @@ of the benches were fixed from these figures.
    * - Demodulator alone with ideal phases, tt
      - 3.6
      - benches/demod.sp, 1.6 ms in 287 s
+   * - Chain, transistor view, final drivers, fast, trtol=1
+     - 92
+     - chain at fast, 0.6 ms in 2756 s (development run)
+   * - Chain, co-simulation view, bw at slow, trtol=1
+     - 13.2
+     - bw at slow, 1.6 ms in 1056 s (CI run of c07571d)
+   * - Chain, co-simulation view, bw at tt and fast, default trtol
+     - 8.1 and 8.5
+     - bw, 1.6 ms in 648 and 679 s (CI run of c07571d)
+   * - Two cores, co-simulation view, offset at slow
+     - 21 to 24
+     - offset, 0.5 ms in 443 to 592 s (CI run of c07571d)
+   * - Chain from a supply ramp, co-simulation view, powerup at slow, trtol=1
+     - 13.3
+     - powerup, 1.2 ms in 797 s (CI run of c07571d)
 
 The transistor view reproduces the RTL's edges only with gear and reltol=1e-4
 (section 1), which sets its cost. The lean demodulator driver (25 MOS in place
 of 40) roughly halved the chain's cost per period in both views, because the
 twelve drivers held as many transistors as the clock generator.
 
-The records are 0.6 ms for chain (fit over 0.3 to 0.6 ms), 0.3 ms for supply
-(average over 0.1 to 0.3 ms), 0.5 ms for offset with two cores, 1.6 ms for bw
-and 2 ms for powerup. From the table, one CI run costs about 245 CPU minutes:
-chain 3 x 26, supply 11, offset 16 x 6, bw 3 x 10, powerup 12, clock
-generator benches 7 and block benches 5. That is over the 200 minutes that
-the CPU budget allows, so the budget is not met yet (review finding T6). The
-largest share is the sixteen offset samples, each of which runs two cores.
-
+The records are now 0.5 ms for chain (fit over 0.25 to 0.5 ms), 0.3 ms for
+supply (average over 0.1 to 0.3 ms), 0.46 ms for offset with two cores
+(last 10 periods), 1.6 ms for bw and 1.2 ms for powerup. The CI run of
+c07571d summed about 196 CPU minutes of analysis time without its chain at tt,
+which stopped at once, and the fast chain that was still running; with them
+(about 26 and 38 minutes) one CI run costs about 235 to 260 CPU minutes.
+That is over the 200 minutes that the CPU budget allows (review finding T6),
+and close to the 240 that 120 minutes on two cores allow. trtol=1, which the
+transistor view needs at fast and the co-simulation view at slow, is the
+largest new cost; the sixteen offset samples, each of two cores, are still
+the largest share.
 
 3 Open items
 ============
 
-Every item below also stands in signoff/pending.
+The items below that a row or part of the specification covers stand in
+signoff/pending; the others are weaknesses found here that no row judges yet.
 
-* Start-up at slow. From a supply ramp with no start values, the gain stage
-  at slow, -40 C settles with its OTA inputs near 9 mV and its outputs near
-  0.46 V, and the chain then passes the input at a gain of about 1 (bw at
-  slow, co-simulation view). The OTA inputs are floating nodes whose DC level
-  comes only from the reset switches and the DC feedback element, and in
-  reset they follow the OTA outputs, which start from 0 V. The chain benches
-  therefore state the OTA inputs' start value (VCM), and the powerup bench
-  keeps the case without it. A start-up aid that pulls the OTA inputs to VCM
-  during reset is the next step.
+* Slow corner on transistors. The transistor-view chain stops at a CLK edge
+  at slow (section 1), so gain_200hz has no figure there. The co-simulated
+  benches at slow need trtol=1 (bw, powerup); the offset bench runs at the
+  default, and 5 of its 16 samples stopped with 'timestep too small' in the
+  CI run of c07571d, so offset and ripple stay listed.
+* Start-up of the reset state (no row). From a cold start the OTA inputs
+  leave reset 73 to 105 mV above VCM, because the CMFB averager lags the
+  outputs during the ramp, and the DC feedback element's gate needs about
+  0.6 ms at tt to settle (startup bench). The powerup row at slow is met
+  regardless. A reset that sets the OTA inputs to VCM without loading VCM,
+  and a start for the replica loop that does not step VCM, are still to be
+  designed.
 * Oxide. The drive bench reads 1.38 to 1.41 vdd, set by the switches' gate
   against their bulk at VSS. The switches need their own isolated p-well with
   the bulk at the channel, and the driver's bottom-plate dips (50 to 100 mV)
@@ -291,4 +328,5 @@ Every item below also stands in signoff/pending.
   netlist (clkgen bench).
 * The CPU budget of CI (section 2).
 * The transistor view of the clock generator depends on reltol=1e-4 to give
-  the right edges. The cause within the flip-flops' netlist was not found.
+  the right edges, and on trtol=1 at fast in the chain. The cause within the
+  flip-flops' netlist was not found.

@@ -250,15 +250,17 @@ The covering runs were run on the schematic, one bench at a time with
        The CI total is over the CPU budget, and stays open.
    * - R2, T8
      - ota_op: least Vds - Vdsat 69, 61 and 71 mV at tt, slow and fast. The
-       chain at slow has no gain figure yet (start-up, design notes section 3).
+       transistor-view chain at slow stops at a CLK edge and has no gain
+       figure (design notes, section 1); the co-simulated view reads 37.93 dB
+       there.
    * - R3
      - loops: CMFB phase margin 79 to 82 deg, with +5 mV DC applied.
    * - R4, T9
      - gainstage_tran: quarter-2 ratio 0.87 to 0.93 loaded; noise: high-pass
        corner 241 to 393 Hz, no peaking above 0.5 dB.
    * - R5
-     - noise prints Zo (99 to 131 kohm); bw 2.66 kHz at tt and 4.14 kHz at
-       fast, slow refused (start-up).
+     - noise prints Zo (99 to 131 kohm); bw 2.67, 1.75 and 4.18 kHz at tt,
+       slow and fast (CI run of c07571d).
    * - R6, T5
      - drive: 1.2 to 3.3 fC per firing at tt and slow, 7.2 fC at fast, where
        leakage of the top-plate recharge device is paid from S. Over the
@@ -269,22 +271,26 @@ The covering runs were run on the schematic, one bench at a time with
      - tests/test_bandwidth.py.
    * - R9
      - tests/test_chopper.py refuses a decaying staircase; the offset bench
-       refused its own still-settling window at slow while the start-up was
-       wrong.
+       refused its own still-settling window at slow while the bias did not
+       start, and reads 0.09 to 1.77 uV in the 11 samples that ran once it
+       did (5 stopped with 'timestep too small'). The chain bench refuses a
+       record whose stated start values were lost.
    * - S1, T4
      - drive starts the capacitor at 0 V and at the opposite end of the
        swing; the channel sees at most 0.95 vdd. Row oxide still open (gate
        against bulk), see signoff/pending.
    * - S2
      - The precharge quarter is in the clock generator and the clkgen bench
-       checks it. The powerup bench at slow has no figure yet.
+       checks it. The powerup bench at slow reads 38.02 dB from a cold start,
+       once the bias had its start-up (CI run of c07571d).
    * - S3
      - tests/test_figures.py; the bw run at slow refused an inverted pair B.
    * - T1, T3, T7
      - clkview and clkview_cosim: no edge off at any corner, gaps 1.26 to
        1.87 ns; tests/test_edges.py.
    * - T10
-     - chain at tt and fast (row gain_200hz).
+     - chain at tt and fast (row gain_200hz): 37.56 dB (development run) and
+       37.96 dB (CI run of c07571d).
 
 4 Cases of the second review of the plan
 ========================================
@@ -311,8 +317,9 @@ simulation. Each held for the plan as it then stood.
      - After power-up the OTA input common mode sits below the input pair's
        headroom for 30 to 300 ms, hidden by preset Cin plates.
      - The same as S2, fixed by the precharge quarter. The powerup bench
-       then found a second start-up fault at slow (OTA inputs near 0 V from a
-       supply ramp), which is listed.
+       then found a second start-up fault at slow: the bias's cascode loop
+       stayed at zero current after a supply ramp. A start-up in intac_bias
+       fixed it, and the startup bench covers it (row bias_start).
    * - 3
      - No figure covers output pair B.
      - The same as S3, fixed in meas/ with tests.

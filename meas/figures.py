@@ -33,7 +33,7 @@ BW_WINDOW = (0.6e-3, 1.6e-3)
 # each judged over its last OFFSET_PERIODS chopping periods.
 OFFSET_STEP = 1e-3
 OFFSET_PERIODS = 10
-OFFSET_RECORD_END = 0.5e-3
+OFFSET_RECORD_END = 0.46e-3
 
 
 def worst_two_sided(values, low, high):

@@ -5,9 +5,9 @@
 * The Cin input plates start at the bridge common mode and every path
 * capacitor at the DC level of its OTA output line, so the records need no
 * long settling. In reset the OTA outputs sit at VCM, which the bias divides
-* from the supply as vdd/2. The OTA inputs start at VCM too: from a supply
-* ramp with nothing stated, the gain stage at slow settles with its inputs
-* near 0 V, which the powerup bench shows. icd is the quarter's share of a DC input,
+* from the supply as vdd/2, and the reset switches tie the OTA inputs to
+* them, so the inputs start at VCM too. The powerup bench shows the start with
+* nothing stated. icd is each path capacitor's share of the output at t = 0,
 * +A Vin / 2 in quarters 1 and 2 of the P line, set by alterparam.
 .param icp={vdd/2} icn={vdd/2} icd=0
 

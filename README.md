@@ -23,33 +23,39 @@ capacitors cancel the amplifier's offset.
 
 ## 2 Results
 
-The table below gives every row of the specification with its figure at each
-corner run so far. Every figure comes from the schematic (no block is drawn
-yet) and from the bench named in the last column, run with
-`signoff sim signoff/intac.toml BENCH --corner C` on the committed netlists;
-CI's own run prints the same rows. Every row not met stands in
+The table gives every row of the specification with its figure at each
+corner. Every figure comes from the schematic (no block is drawn yet). Unless
+a cell says otherwise, it comes from the CI run of commit c07571d on a clean
+clone (`bash .ci/run`, which runs `signoff run signoff/intac.toml`); "dev"
+marks a development run of the same bench with `signoff sim` on the netlists
+of the commit that carries this README. Every row not met stands in
 signoff/pending with its reason, and CI prints that list.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| function_tt, gain_200hz | 37 to 39 dB | not met: 41.0 dB pair A, 38.4 dB pair B (start transient in the window) | not met: run stops at 67.5 us | not met: record refused (edges lost from 517 us); 38.24 dB before | chain (transistor view) |
-| offset | 30 uV max, 8 samples at slow, -40 C and 85 C | | no figure yet | | offset (co-simulation view) |
-| ripple | 10 uV max (stretch 2 uV) | | no figure yet | | offset |
-| bandwidth | 1.5 to 4.5 kHz | 2.66 kHz | refused (pair B inverted) | 4.14 kHz | bw (co-simulation view) |
-| supply | 180 uA max | 98.9 uA | | | supply (transistor view) |
+| function_tt, gain_200hz | 37 to 39 dB | 37.56 dB (pair B; pair A 37.72), dev | no figure: the run stops at a CLK edge (67.5 us); the co-simulated clock generator gives 37.93 dB, dev | 37.96 dB | chain (transistor view) |
+| offset | 30 uV max, 8 samples at slow, -40 C and 85 C | | 0.09 to 1.77 uV in 11 of 16 samples; 5 stopped ('timestep too small') | | offset (co-simulation view) |
+| ripple | 10 uV max (stretch 2 uV) | | 0.87 to 1.42 uV in the same 11 samples | | offset |
+| bandwidth | 1.5 to 4.5 kHz | 2.67 kHz | 1.75 kHz | 4.18 kHz | bw (co-simulation view) |
+| supply | 180 uA max | 105.5 uA | | | supply (transistor view) |
 | oxide | 1.0 vdd max | 1.41 | 1.38 | 1.39 | drive |
-| ota_pm | 55 deg min | 101 deg | 99 deg | 106 deg | loops |
-| cmfb_pm | 55 deg min | 80 deg | 79 deg | 82 deg | loops |
+| ota_pm | 55 deg min | 101 deg, dev | 99 deg, dev | 106 deg, dev | loops |
+| cmfb_pm | 55 deg min | 80 deg, dev | 79 deg, dev | 82 deg, dev | loops |
 | noise | 40 nV/rtHz max (stretch 25), estimate | 24.2 | | | noise (.noise folded with the read weight) |
 | model_gain | 0.3 dB max | not built | | | model |
 | clkgen_bench, clkgen_reset | 0 | 0 and 0 | | | clkgen (Icarus, RTL and netlist) |
 | flow_setup, flow_hold, flow_route | 0 ns min, 0 | not built | | | flow |
 
-The project's own rows are met as follows: headroom (least Vds - Vdsat in the
-OTA at both output peaks) 69, 61 and 71 mV; dcfb_corner 280, 241 and 393 Hz;
-the clock generator's transistor view and co-simulation view with no edge off
-the phase table at any corner and chopper gaps of 1.26 to 1.87 ns; powerup_gain
-at slow not met. The demodulator alone (benches/demod.sp) gives 2.56 kHz at tt.
+The project's own rows in the same CI run: powerup_gain 38.02 dB at slow from
+a cold start (powerup); bias_start, VCN 10 us after a supply ramp, 427, 479 and
+381 mV at tt, slow and fast (startup); headroom (least Vds - Vdsat in the OTA
+at both output peaks) 61 to 71 mV; dcfb_corner 241 to 388 Hz; the clock
+generator's transistor view and co-simulation view with no edge off the phase
+table at any corner and chopper gaps of 1.26 to 1.90 ns. The loops bench had
+no crossover at slow in that run, because its operating point fell back to a
+transient one; with the .nodeset now in the bench, the margins in the table
+come from a development run. The demodulator alone (benches/demod.sp) gives
+2.56 kHz at tt.
 
 ## 3 Set-up and use
 
