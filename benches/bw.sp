@@ -6,8 +6,10 @@ INTAC chain, baseband bandwidth from six tones
 .param vdd=1.2
 * The analog supply and the bridge start at full value from the operating
 * point, with RSTN low; the digital supply starts at half its value and
-* ramps to full over 2 us, as in the chain bench. The precharge quarter then
-* sets the Cin plates, and the path capacitors keep their stated start values.
+* ramps to full over 2 us (the chain bench ramps every supply from 0 V,
+* because this start does not converge in the transistor view at slow). The
+* precharge quarter then sets the Cin plates, and the path capacitors keep
+* their stated start values.
 .param trst=5.6u rampfrom=1 rampdfrom=0.5 tramp=2u
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ

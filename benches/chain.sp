@@ -41,7 +41,9 @@ vsign inn bn sin(0 -2.5m 200)
 .control
 set num_threads=1
 
-alterparam icd = -15m
+* one start value serves the .ic lines and the start check below
+let icd_start = -15m
+alterparam icd = $&icd_start
 reset
 
 * At fast, 85 C the transistor view lost CHA edges from 517 us under the
@@ -61,9 +63,9 @@ rusage time
 * when the operating point lost the stated start values: when it does not
 * converge, ngspice falls back to a transient operating point that drops
 * every .ic (seen at slow with the digital supply at half its value). Pair A
-* starts at 2 icd = -30 mV.
+* starts at 2 icd.
 let reached = time[length(time) - 1]
-let start_error = abs(v(outap)[0] - v(outan)[0] + 30m)
+let start_error = abs(v(outap)[0] - v(outan)[0] - 2 * icd_start)
 if reached < 0.4999e-3
   echo "chain: run stopped at $&reached s"
 else
