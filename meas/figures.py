@@ -129,7 +129,7 @@ def offset(folder):
     }
 
 
-SUPPLY_END = 0.3e-3
+SUPPLY_END = 0.2e-3
 
 
 def supply(folder):

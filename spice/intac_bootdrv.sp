@@ -85,18 +85,21 @@ xcw2  bot    VSS    cparasitic c=0.2f
 xcw3  G      VSS    cparasitic c=0.2f
 xcw4  pg     VSS    cparasitic c=0.2f
 
-* Every internal node gets its wire load. Without them the nodes between
-* stacked off devices carried only junction charge, and the chain stopped
-* with 'timestep too small' at a phase edge after a few periods.
-xcw5  ckb    VSS    cparasitic c=0.1f
-xcw6  cks    VSS    cparasitic c=0.1f
-xcw7  nq     VSS    cparasitic c=0.1f
-xcw8  lateb  VSS    cparasitic c=0.1f
-xcw9  late   VSS    cparasitic c=0.1f
-xcw10 hold   VSS    cparasitic c=0.1f
-xcw11 nr     VSS    cparasitic c=0.1f
-xcw12 ns     VSS    cparasitic c=0.1f
-xcw13 gc     VSS    cparasitic c=0.1f
-xcw14 gd     VSS    cparasitic c=0.1f
+* Every internal node gets its wire load, 1 fF, a few um of metal as in
+* intac_chopdrv. Without them the nodes between stacked off devices carried
+* only junction charge, and the chain stopped with 'timestep too small' at a
+* phase edge after a few periods; with 0.1 fF the offset bench at slow,
+* -40 C, sample 2 still stopped at a phase edge (143.75 us), and with 1 fF it
+* ran through.
+xcw5  ckb    VSS    cparasitic c=1f
+xcw6  cks    VSS    cparasitic c=1f
+xcw7  nq     VSS    cparasitic c=1f
+xcw8  lateb  VSS    cparasitic c=1f
+xcw9  late   VSS    cparasitic c=1f
+xcw10 hold   VSS    cparasitic c=1f
+xcw11 nr     VSS    cparasitic c=1f
+xcw12 ns     VSS    cparasitic c=1f
+xcw13 gc     VSS    cparasitic c=1f
+xcw14 gd     VSS    cparasitic c=1f
 
 .ends intac_bootdrv

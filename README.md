@@ -93,4 +93,4 @@ signoff/pending.
 | tests/ | pytest tests of meas/, with cases/ |
 | benches/clkgen/ | Icarus benches of the clock generator's RTL and netlist |
 | doc/ | design review and design notes |
-| tools/ | set-up and netlist helpers |
+| tools/ | set-up and netlist helpers; fpe_trap.c, a NaN trap for ngspice runs under gdb (a diagnostic, not run by CI) |
