@@ -185,9 +185,10 @@ fix. Figures in this table come from block or chain benches on the schematic.
        also stopped the chopper alone in the same way (entry above).
      - 1 fF of wire on every internal net of intac_bootdrv, a few um of
        metal as in intac_chopdrv. The sample then ran to its end, and all
-       16 samples were run at slow (development run build/dev/off16 of
-       2026-12-23): 15 reached their end, among them the five that had
-       stopped in CI, and -40 C sample 6 stopped at 57.5 us. There the
+       16 samples were run at slow (development run of 2026-12-23 and
+       the CI run of 908763a, with the same figures): 15 reached their
+       end, among them the five that had stopped in the CI run of
+       b18f26c, and -40 C sample 6 stopped at 57.5 us. There the
        kit's PSP103 model returned NaN (entry below), so the wire loads
        move the stops rather than remove them. Open, listed under offset
        and ripple.
@@ -363,9 +364,16 @@ then measured, for the changes that this section's records come from:
   Cut to 0.4 ms, the zero record of sample 2 was still settling (0.63 uV
   between its halves, limit 0.5 uV), so the record stays at 0.46 ms.
 
-With all sixteen offset samples running to their end, offset becomes the
-largest share, about 16 x 8.5 = 136 CPU minutes; the whole CI run is
-measured in the CI run that carries these changes.
+The CI run of 908763a (clean clone, 8 cores, every bench at once) took
+1916 s of wall time. Its ngspice runs summed 221 CPU minutes of analysis
+time: offset 113 (16 samples of 417 to 476 s; -40 C sample 6 stopped at
+57.5 us), chain 52.5 (tt 1493 s, fast 1411 s, slow 245 s until its stop),
+bw 32.7 (636 to 667 s a corner), supply 8.6, powerup 8.3, clkview 5.4 and
+the rest under 1; set-up, synthesis, pytest and the small benches add a few
+minutes. That fits the 240 CPU minutes that 120 minutes on two cores allow,
+with little margin, and is still over the 200 that the CPU budget asks
+(review finding T6). The longest single run is the chain at tt, 25 minutes.
+A slow chain that ran to its end would add about 20 minutes.
 
 3 Open items
 ============

@@ -24,23 +24,22 @@ capacitors cancel the amplifier's offset.
 ## 2 Results
 
 The table gives every row of the specification with its figure at each
-corner. Every figure comes from the schematic (no block is drawn yet). Unless
-a cell says otherwise, it comes from the CI run of commit c07571d on a clean
-clone (`bash .ci/run`, which runs `signoff run signoff/intac.toml`); "dev"
-marks a development run of the same bench with `signoff sim` on the netlists
-of the commit that carries this README. Every row not met stands in
+corner. Every figure comes from the schematic (no block is drawn yet) and,
+unless a cell says otherwise, from the CI run of commit 908763a on a clean
+clone (`bash .ci/run`, which runs `signoff run signoff/intac.toml`;
+SIGNOFF OPEN, 32 minutes on 8 cores). Every row not met stands in
 signoff/pending with its reason, and CI prints that list.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| function_tt, gain_200hz | 37 to 39 dB | 37.56 dB (pair B; pair A 37.72), dev | no figure: the run stops at a CLK edge (67.5 us); the co-simulated clock generator gives 37.93 dB, dev | 37.96 dB | chain (transistor view) |
-| offset | 30 uV max, 8 samples at slow, -40 C and 85 C | | 0.09 to 1.77 uV in 11 of 16 samples; 5 stopped ('timestep too small') | | offset (co-simulation view) |
-| ripple | 10 uV max (stretch 2 uV) | | 0.87 to 1.42 uV in the same 11 samples | | offset |
+| function_tt, gain_200hz | 37 to 39 dB | 37.56 dB (pair B; pair A 37.72) | no figure: the run stops at a CLK edge (77.5 us) on a NaN from the kit's PSP103 model; the co-simulated clock generator gives 37.93 dB (development run) | 37.97 dB (pair B; pair A 37.99) | chain (transistor view) |
+| offset | 30 uV max, 8 samples at slow, -40 C and 85 C | | 0.17 to 0.96 uV at -40 C (7 of 8 samples; sample 6 stopped at 57.5 us on the same NaN), 0.22 to 1.14 uV at 85 C (8 of 8) | | offset (co-simulation view) |
+| ripple | 10 uV max (stretch 2 uV) | | 0.76 to 1.23 uV at -40 C, 1.07 to 1.30 uV at 85 C, in the same 15 samples | | offset |
 | bandwidth | 1.5 to 4.5 kHz | 2.67 kHz | 1.75 kHz | 4.18 kHz | bw (co-simulation view) |
 | supply | 180 uA max | 105.5 uA | | | supply (transistor view) |
-| oxide | 1.0 vdd max | 1.41 | 1.38 | 1.39 | drive |
-| ota_pm | 55 deg min | 101 deg, dev | 99 deg, dev | 106 deg, dev | loops |
-| cmfb_pm | 55 deg min | 80 deg, dev | 79 deg, dev | 82 deg, dev | loops |
+| oxide | 1.0 vdd max | 1.39 | 1.36 | 1.37 | drive |
+| ota_pm | 55 deg min | 101 deg | 99 deg | 106 deg | loops |
+| cmfb_pm | 55 deg min | 80 deg | 79 deg | 82 deg | loops |
 | noise | 40 nV/rtHz max (stretch 25), estimate | 24.2 | | | noise (.noise folded with the read weight) |
 | model_gain | 0.3 dB max | not built | | | model |
 | clkgen_bench, clkgen_reset | 0 | 0 and 0 | | | clkgen (Icarus, RTL and netlist) |
@@ -49,13 +48,16 @@ signoff/pending with its reason, and CI prints that list.
 The project's own rows in the same CI run: powerup_gain 38.02 dB at slow from
 a cold start (powerup); bias_start, VCN 10 us after a supply ramp, 427, 479 and
 381 mV at tt, slow and fast (startup); headroom (least Vds - Vdsat in the OTA
-at both output peaks) 61 to 71 mV; dcfb_corner 241 to 388 Hz; the clock
-generator's transistor view and co-simulation view with no edge off the phase
-table at any corner and chopper gaps of 1.26 to 1.90 ns. The loops bench had
-no crossover at slow in that run, because its operating point fell back to a
-transient one; with the .nodeset now in the bench, the margins in the table
-come from a development run. The demodulator alone (benches/demod.sp) gives
-2.56 kHz at tt.
+at both output peaks) 69, 61 and 71 mV; dcfb_corner 280, 241 and 388 Hz; the
+clock generator's transistor view and co-simulation view with no edge off the
+phase table at any corner and chopper gaps of 1.26 to 1.90 ns. The
+demodulator alone (benches/demod.sp, development run) gives 2.56 kHz at tt.
+
+The stops at slow come from the simulator, not from a fault found in the
+circuit: the kit's PSP103 model takes the
+square root of a slightly negative number for some biases, and ngspice then
+retries every smaller time step from the NaN it made (doc/design_notes.rst,
+section 1, where the runs that found it are listed).
 
 ## 3 Set-up and use
 
