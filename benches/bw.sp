@@ -32,12 +32,10 @@ bsign inn bn v = -a*(sin(6.2831853e3*time) + sin(1.2566371e4*time+0.5235988)
 + + sin(1.8849556e4*time+2.0943951) + sin(2.5132741e4*time+4.712389)
 + + sin(3.1415927e4*time+8.3775804) + sin(3.7699112e4*time+13.089969))
 
-* The default truncation tolerance serves every corner. With 0.1 fF of wire
-* on the demodulator drivers' internal nets, the run at slow stopped with
-* 'timestep too small' at a chopper or demodulator edge (268.75 us) and
-* needed trtol=1, at about 1.8 times the CPU time; with 1 fF it reaches its
-* end at the default (development run of 2026-12-23, 760 s in place of
-* 1056 s, 1.75 kHz as before).
+* Default truncation tolerance. The stops that trtol=1 once carried at slow
+* are NaNs from the kit's PSP103 model, hit by chance, so any netlist change
+* can bring one back; a run that stops writes no record and gives no figure
+* (doc/design_notes.rst, section 1).
 .option method=gear reltol=1e-3 xtrtol=7 klu rshunt=1e12
 
 .control

@@ -46,11 +46,9 @@ let icd_start = -15m
 alterparam icd = $&icd_start
 reset
 
-* The default truncation tolerance serves every corner. trtol=1 was set at
-* fast, 85 C when a 0.6 ms record lost CHA edges from 517 us; the 0.5 ms
-* record from the supply ramp keeps every edge at fast without it (development
-* run of 2026-12-23, 1227 s in place of about 2300 s), and the edge check
-* refuses any record that loses one.
+* Default truncation tolerance at every corner. trtol=1 was set at fast when
+* a 0.6 ms record lost CHA edges from 517 us; the 0.5 ms record keeps every
+* edge without it, and the edge check refuses any record that loses one.
 
 save v(inp) v(inn) v(outap) v(outan) v(outbp) v(outbn)
 save v(clk) v(rstn) v(xdut.cha) v(xdut.chb) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3) v(xdut.ph4) v(xdut.grstn)

@@ -19,12 +19,9 @@ INTAC chain, 200 Hz sine after a cold power-up
 vsigp inp bp sin(0  2.5m 200)
 vsign inn bn sin(0 -2.5m 200)
 
-* The default truncation tolerance serves. With 0.1 fF of wire on the
-* demodulator drivers' internal nets, runs at slow stopped with 'timestep too
-* small' at a chopper or demodulator edge (bw at 268.75 us, powerup at
-* 977.5 us) and needed trtol=1, at about 1.7 times the CPU time; with 1 fF
-* the powerup run at slow reaches its end at the default (development run of
-* 2026-12-23, 610 s in place of 797 s).
+* Default truncation tolerance, as in bw: the stops that trtol=1 once
+* carried at slow are chance hits of a NaN in the kit's PSP103 model, and a
+* run that stops writes no record (doc/design_notes.rst, section 1).
 .option method=gear reltol=1e-3 xtrtol=7 klu rshunt=1e12
 
 .control

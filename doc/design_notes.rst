@@ -189,7 +189,7 @@ fix. Figures in this table come from block or chain benches on the schematic.
        the CI run of 908763a, with the same figures): 15 reached their
        end, among them the five that had stopped in the CI run of
        b18f26c, and -40 C sample 6 stopped at 57.5 us. There the
-       kit's PSP103 model returned NaN (entry below), so the wire loads
+       kit's PSP103 model returned NaN (next entry but one), so the wire loads
        move the stops rather than remove them. Open, listed under offset
        and ripple.
    * - From a digital supply ramped from 0 V with the analog supply at full
@@ -208,29 +208,28 @@ fix. Figures in this table come from block or chain benches on the schematic.
        in some start variants. With the digital supply at half its value
        the operating point does not converge, and ngspice's transient
        operating point drops the stated start values.
-     - Not found. The failure sits on the CLK breakpoint itself: the last
-       accepted point lies one rounding step before the edge, and every step
-       after it fails down to the smallest one ngspice allows. With
-       ``set ngdebug`` ngspice reports the solution as NaN, so the named node
-       is only the first unknown it checks: with the chain's instance placed
-       first in the deck it names the clock generator's first net instead of
-       the bridge node. The NaN comes from the kit's PSP103 model: with
-       the processor's invalid-operation trap armed part-way through a run
-       (tools/fpe_trap.c, under gdb, on the offset sample below that stops
-       the same way), the first NaN is a square root of a slightly negative
-       argument, sqrt(1 - a / b) with a / b = 1 + 4.2e-9, inside
-       psp103.osdi's evaluation, for a PMOS of a chopper driver (xm10 of
-       intac_chopdrv, the inverter that drives req). In the slow chain itself the same trap stopped on
-       the same instruction at 66.5 us, for an NMOS inside one of the kit's
-       flip-flops (XN6 of sg13g2_dfrbpq_1, the Gray count's rising-edge
-       bit 0), with an argument of -3.9e-9. ngspice then retries
-       each smaller step from that NaN solution, because its OSDI devices
-       take the last iterate as their start, so no step succeeds. The
-       argument's excess is far above rounding, so a narrow band of bias
-       near that model branch gives NaN; a smooth sweep of a drain junction
-       from 0 to 120 mV forward at -40 C did not reach it. The clock generator alone keeps every edge
-       at slow (clkview), and the chain with the co-simulated state machine
-       runs through (37.93 dB).
+     - Found: a NaN from the kit's PSP103 model. The failure sits on the
+       CLK breakpoint itself: the last accepted point lies one rounding step
+       before the edge, and every step after it fails down to the smallest
+       one ngspice allows. With ``set ngdebug`` ngspice reports the solution
+       as NaN, so the named node is only the first unknown it checks: with
+       the chain's instance placed first in the deck it names the clock
+       generator's first net instead of the bridge node. With the
+       processor's invalid-operation trap armed part-way through a run
+       (tools/fpe_trap.c, under gdb), the first NaN is a square root of a
+       slightly negative argument inside psp103.osdi's evaluation: in the
+       slow chain at 66.5 us for an NMOS inside one of the kit's flip-flops
+       (XN6 of sg13g2_dfrbpq_1, the Gray count's rising-edge bit 0),
+       argument -3.9e-9; in the offset sample above, for a PMOS of a chopper
+       driver (xm10 of intac_chopdrv, the inverter that drives req),
+       sqrt(1 - a / b) with a / b = 1 + 4.2e-9. ngspice then retries each
+       smaller step from that NaN solution, because its OSDI devices take
+       the last iterate as their start, so no step succeeds. The excess is
+       far above rounding, so a narrow band of bias near that model branch
+       gives NaN; a smooth sweep of a drain junction from 0 to 120 mV
+       forward at -40 C did not reach it. The clock generator alone keeps
+       every edge at slow (clkview), and the chain with the co-simulated
+       state machine runs through (37.93 dB).
      - Open, listed under gain_200hz. Recorded attempts, each a chain run
        at slow to 70 to 130 us (scratch decks) unless said otherwise. Earlier
        sessions: no node shunt, a 1 Gohm shunt, klu, abstol=1e-10,
@@ -250,8 +249,8 @@ fix. Figures in this table come from block or chain benches on the schematic.
        vntol=1e-5, chgtol=1e-15 (0.81 to 0.83 us); gmin from 1e-13 to
        1e-16 (0.88 us); a restart from the saved node voltages at 67.48 us
        with uic ran through the edge, so the failure needs the run's own
-       history. The same NaN stops the operating point at full supply at
-       slow (seen with ngdebug), and it stays when the clock generator, the
+       history. A NaN also stops the operating point at full supply at
+       slow (seen with ngdebug; its source was not trapped), and it stays when the clock generator, the
        chopper, the gain stage or the demodulator is taken out, so it is not
        one block's. In two variants that stop in the ramp at 0.83 to
        0.89 us (plain CMOS gate drivers on the chopper, and 1 ns CLK edges),
@@ -371,9 +370,11 @@ time: offset 113 (16 samples of 417 to 476 s; -40 C sample 6 stopped at
 bw 32.7 (636 to 667 s a corner), supply 8.6, powerup 8.3, clkview 5.4 and
 the rest under 1; set-up, synthesis, pytest and the small benches add a few
 minutes. That fits the 240 CPU minutes that 120 minutes on two cores allow,
-with little margin, and is still over the 200 that the CPU budget asks
-(review finding T6). The longest single run is the chain at tt, 25 minutes.
-A slow chain that ran to its end would add about 20 minutes.
+with little margin, and is over the 200 that the CPU budget asks (review
+finding T6). The CI run of aa80e39, with the same benches and netlists,
+took 1693 s and summed 194 CPU minutes; the difference is run-to-run
+variation of this machine. The longest single run is the chain at tt,
+25 minutes. A slow chain that ran to its end would add about 20 minutes.
 
 3 Open items
 ============
@@ -382,9 +383,11 @@ The items below that a row or part of the specification covers stand in
 signoff/pending; the others are weaknesses found here that no row judges yet.
 
 * Slow corner on transistors. The transistor-view chain stops at a CLK edge
-  at slow (section 1), so gain_200hz has no figure there. The co-simulated
-  benches at slow (bw, powerup, offset) run at the default truncation
-  tolerance since the demodulator drivers carry 1 fF on their internal nets.
+  at slow (section 1), so gain_200hz has no figure there, and one offset
+  sample (-40 C, sample 6) stops the same way, so offset and ripple stay
+  listed. Both stops are NaNs from the kit's PSP103 model; bw, powerup and
+  offset at slow now run at the default truncation tolerance, and a run
+  that stops gives no figure.
 * Start-up of the reset state (no row). From a cold start the OTA inputs
   leave reset 73 to 105 mV above VCM, because the CMFB averager lags the
   outputs during the ramp, and the DC feedback element's gate needs about

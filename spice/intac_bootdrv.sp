@@ -86,11 +86,10 @@ xcw3  G      VSS    cparasitic c=0.2f
 xcw4  pg     VSS    cparasitic c=0.2f
 
 * Every internal node gets its wire load, 1 fF, a few um of metal as in
-* intac_chopdrv. Without them the nodes between stacked off devices carried
-* only junction charge, and the chain stopped with 'timestep too small' at a
-* phase edge after a few periods; with 0.1 fF the offset bench at slow,
-* -40 C, sample 2 still stopped at a phase edge (143.75 us), and with 1 fF it
-* ran through.
+* intac_chopdrv. Without any, the nodes between stacked off devices carried
+* only junction charge and the chain stopped after a few periods. The stops
+* that remain at slow are NaNs from the kit's PSP103 model (doc/design_notes,
+* section 1), which these loads move but do not remove.
 xcw5  ckb    VSS    cparasitic c=1f
 xcw6  cks    VSS    cparasitic c=1f
 xcw7  nq     VSS    cparasitic c=1f

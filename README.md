@@ -54,10 +54,10 @@ phase table at any corner and chopper gaps of 1.26 to 1.90 ns. The
 demodulator alone (benches/demod.sp, development run) gives 2.56 kHz at tt.
 
 The stops at slow come from the simulator, not from a fault found in the
-circuit: the kit's PSP103 model takes the
-square root of a slightly negative number for some biases, and ngspice then
-retries every smaller time step from the NaN it made (doc/design_notes.rst,
-section 1, where the runs that found it are listed).
+circuit: the kit's PSP103 model takes the square root of a slightly negative
+number for some biases, and ngspice then retries every smaller time step from
+the NaN it made (doc/design_notes.rst, section 1, where the runs that found
+it are listed).
 
 ## 3 Set-up and use
 
