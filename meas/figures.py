@@ -74,7 +74,17 @@ def chain(folder, name="chain", span=CHAIN_WINDOW):
 
 
 def powerup(folder):
-    return chain(folder, "powerup", POWERUP_WINDOW)
+    """Gain after a cold start, and the start-up time of the later pair.
+
+    The start-up time runs from the start of the supply ramp (t = 0) until the
+    output stays within 1% of the settled sine fitted over the window.
+    """
+    figures = chain(folder, "powerup", POWERUP_WINDOW)
+    record = load(folder / "powerup.dat", ("vin",) + PAIRS, stop=POWERUP_WINDOW[1])
+    times = [sine.settling_time(record.time, record[pair], CHAIN_FREQUENCY, POWERUP_WINDOW)
+             for pair in PAIRS]
+    figures["startup_us"] = 1e6 * max(times)
+    return figures
 
 
 def bw(folder):

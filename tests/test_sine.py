@@ -80,3 +80,35 @@ def test_short_window_with_trend_reads_high():
     window = (time >= 0.3e-3) & (time <= 0.6e-3)
     gain = sine.signed_gain(time[window], output[window], reference[window], 200.0)
     assert sine.gain_db(gain) - sine.gain_db(80.0 / np.hypot(1.0, 200.0 / 1.7e3)) > 1.0
+
+
+# ------------------------------------------------------------------------------
+# Start-up time
+# ------------------------------------------------------------------------------
+
+def startup_record(error, tau):
+    time = np.arange(0.0, 1.2e-3, 50e-9)
+    settled = 0.4 * np.sin(2 * np.pi * 200.0 * time + 0.3) + 0.02
+    return time, settled + error * np.exp(-time / tau)
+
+
+@pytest.mark.parametrize("error", [0.1, -0.1])
+def test_settling_time_of_a_decaying_error(error):
+    time, values = startup_record(error, 50e-6)
+    expected = 50e-6 * np.log(0.1 / (0.01 * 0.4))
+    result = sine.settling_time(time, values, 200.0, (0.6e-3, 1.2e-3))
+    assert result == pytest.approx(expected, abs=0.2e-6)
+
+
+def test_settling_time_follows_the_time_constant():
+    time, values = startup_record(0.1, 75e-6)
+    result = sine.settling_time(time, values, 200.0, (0.6e-3, 1.2e-3))
+    assert result == pytest.approx(75e-6 * np.log(0.1 / 0.004), abs=2e-6)
+
+
+def test_settling_time_refuses_an_unsettled_window():
+    time, values = startup_record(0.1, 50e-6)
+    burst = 0.012 * np.sin(2 * np.pi * 5e3 * time)
+    values = values + np.where(time > 1.15e-3, burst, 0.0)
+    with pytest.raises(RecordError, match="not settled"):
+        sine.settling_time(time, values, 200.0, (0.6e-3, 1.2e-3))
