@@ -12,9 +12,9 @@ KIT_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.
 CONFIGS   = $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup syn sim test pytest signoff gmid clean
+.PHONY: all setup syn cells sim test pytest signoff gmid clean
 
-all: syn
+all: syn cells
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -37,6 +37,20 @@ build/syn/intac_clkgen.sp: rtl/intac_clkgen.sv $(wildcard syn/*) tools/bundle_ce
 	$(PYTHON) tools/bundle_cells.py $@ $(KIT_SPICE) $@
 
 # ------------------------------------------------------------------------------
+# Kit cells of the benches
+# ------------------------------------------------------------------------------
+
+# The drive bench's clock comes from a kit buffer. Sign-off drops a deck's
+# include of the kit library, so the cell is copied into build/ instead.
+cells: build/cells/drive_clock.sp
+
+build/cells/drive_clock.sp: $(KIT_SPICE)
+	mkdir -p $(@D)
+	sed -n '/^\.subckt sg13g2_buf_4 /,/^\.ends/p' $(KIT_SPICE) > $@.tmp
+	grep -q '^\.ends' $@.tmp
+	mv $@.tmp $@
+
+# ------------------------------------------------------------------------------
 # Simulation and sign-off
 # ------------------------------------------------------------------------------
 
@@ -46,7 +60,7 @@ sim: setup syn
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup syn
+signoff: setup syn cells
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config 2>&1 | tee build/signoff_$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff_$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
