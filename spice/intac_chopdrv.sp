@@ -71,7 +71,7 @@ xm38  offb   off    VDD    VDD   sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0
 xcb   top    bot    cap_cmim w={wboost} l={wboost}                                                      $ boost capacitor, several times the gate load
 
 * top plate recharge and pass to G, both in the well at top
-xm27  top    G      VDD    top   sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ recharges top to VDD while G is low
+xm27  top    G      VDD    top   sg13_lv_pmos w={wpass} l=0.13u ng=1 as={wpass*0.34e-6} ad={wpass*0.34e-6} ps={2*wpass+0.68e-6} pd={2*wpass+0.68e-6}  $ recharges top; as strong as xm28, so G's first step comes from VDD and bot does not dip
 xm28  G      pg     top    top   sg13_lv_pmos w={wpass} l=0.13u ng=1 as={wpass*0.34e-6} ad={wpass*0.34e-6} ps={2*wpass+0.68e-6} pd={2*wpass+0.68e-6}  $ passes top to G, Vsg held at VDD; strong, so G follows bot down at turn-off
 
 * pass-gate control follows the bottom plate while CK is high
@@ -79,7 +79,7 @@ xm28  G      pg     top    top   sg13_lv_pmos w={wpass} l=0.13u ng=1 as={wpass*0
 * up at the CK edge lifts the bottom plate through xm31 and overstresses G.
 xm29  pg     offb   pu     VDD   sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ turns xm28 off while CK is low
 xm41  pu     CK     VDD    VDD   sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ releases pg at the CK edge, ahead of the G pull-down
-xm30  pg     CK     bot    VSS   sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ first pull of pg; minimum, its channel rides on S and costs boost charge
+xm30  pg     CK     bot    VSS   sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ first pull of pg; long, so G's first step is slow enough for the bottom-plate reset to hold bot
 xm31  pg     G      bot    VSS   sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ keeps pg at bot above VDD-Vt, weak against xm29
 
 * bottom plate to VSS while held, to S while boosted
