@@ -31,7 +31,7 @@ KIT_PASSIVES = {"rhigh", "rppd", "rsil", "cap_cmim", "cparasitic"}
 # not the IP's and are not judged.
 STIMULUS_CELL = re.compile(r"sg13g2_\w+$")
 
-PASSIVE_ELEMENTS = set("rclkvieghfbd")
+OTHER_ELEMENTS = set("rclkvieghfbd")
 DOT_IGNORED = {".param", ".csparam", ".option", ".options", ".ic", ".nodeset",
                ".temp", ".lib", ".end", ".title"}
 
@@ -57,9 +57,9 @@ def number(text):
 def logical_lines(path, kit_root):
     """Joined, comment-free lines of a deck and the project files it includes."""
     lines, control = [], False
-    for number_, raw in enumerate(path.read_text().splitlines(), start=1):
+    for line_number, raw in enumerate(path.read_text().splitlines(), start=1):
         text = re.sub(r"\s\$.*", "", raw).strip()
-        if number_ == 1 and path.name == DECK or not text or text.startswith("*"):
+        if line_number == 1 and path.name == DECK or not text or text.startswith("*"):
             continue
         word = text.split()[0].lower()
         if word == ".control":
@@ -69,7 +69,7 @@ def logical_lines(path, kit_root):
             continue
         if text.startswith("+"):
             if not lines:
-                raise NetlistError(f"{path.name}:{number_}: continuation with nothing before it")
+                raise NetlistError(f"{path.name}:{line_number}: continuation with nothing before it")
             lines[-1] = (lines[-1][0], lines[-1][1] + " " + text[1:].strip())
         elif word in (".include", ".inc"):
             name = text.split(None, 1)[1].strip().strip("'\"")
@@ -77,7 +77,7 @@ def logical_lines(path, kit_root):
             if kit_root not in included.parents:
                 lines += logical_lines(included, kit_root)
         else:
-            lines.append((f"{path.name}:{number_}", text))
+            lines.append((f"{path.name}:{line_number}", text))
     return lines
 
 
@@ -101,7 +101,7 @@ def read_netlist(path, kit_root):
             params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
             element = (head, nodes[:-1], nodes[-1], params)
             (current[2] if current else top).append(element)
-        elif head[0] not in PASSIVE_ELEMENTS:
+        elif head[0] not in OTHER_ELEMENTS:
             raise NetlistError(f"{where}: line not understood: {text[:60]}")
     if current is not None:
         raise NetlistError(f"subcircuit {current[0]} has no .ends")
