@@ -1,6 +1,6 @@
-INTAC chain, baseband bandwidth from six tones
+INTAC chain, baseband bandwidth from four tones
 * ==============================================================================
-* bw.sp   Baseband -3 dB bandwidth, tones 1 kHz to 6 kHz
+* bw.sp   Baseband -3 dB bandwidth from four tones
 * ==============================================================================
 
 .param vdd=1.2
@@ -23,14 +23,14 @@ INTAC chain, baseband bandwidth from six tones
 * Stimulus
 * ------------------------------------------------------------------------------
 
-* 0.5 mV per tone, quadratic phases to keep the crest factor low
+* 0.5 mV per tone at 5/3, 10/3, 5 and 20/3 kHz, so the 0.6 ms window holds
+* whole periods of every tone and of the chopper. Quadratic phases keep the
+* crest factor low.
 .param a=0.25m
-bsigp inp bp v = a*(sin(6.2831853e3*time) + sin(1.2566371e4*time+0.5235988)
-+ + sin(1.8849556e4*time+2.0943951) + sin(2.5132741e4*time+4.712389)
-+ + sin(3.1415927e4*time+8.3775804) + sin(3.7699112e4*time+13.089969))
-bsign inn bn v = -a*(sin(6.2831853e3*time) + sin(1.2566371e4*time+0.5235988)
-+ + sin(1.8849556e4*time+2.0943951) + sin(2.5132741e4*time+4.712389)
-+ + sin(3.1415927e4*time+8.3775804) + sin(3.7699112e4*time+13.089969))
+bsigp inp bp v = a*(sin(1.0471976e4*time) + sin(2.0943951e4*time+0.7853982)
++ + sin(3.1415927e4*time+3.1415927) + sin(4.1887902e4*time+7.0685835))
+bsign inn bn v = -a*(sin(1.0471976e4*time) + sin(2.0943951e4*time+0.7853982)
++ + sin(3.1415927e4*time+3.1415927) + sin(4.1887902e4*time+7.0685835))
 
 * Default truncation tolerance. The stops that trtol=1 once carried at slow
 * are NaNs from the kit's PSP103 model, hit by chance, so any netlist change
@@ -43,13 +43,13 @@ set num_threads=1
 
 save v(inp) v(inn) v(outap) v(outan) v(outbp) v(outbn)
 save v(clk) v(rstn) v(xdut.cha) v(xdut.chb) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3) v(xdut.ph4) v(xdut.grstn)
-tran 100n 1.6m 0 100n
+tran 100n 1.2m 0 100n
 rusage time
 
 * A run that stops early would still linearize to its full length, so the
 * records are written only when it reached its end.
 let reached = time[length(time) - 1]
-if reached < 1.5999e-3
+if reached < 1.1999e-3
   echo "bw: run stopped at $&reached s"
 else
   let vin  = v(inp) - v(inn)

@@ -26,8 +26,8 @@ CHAIN_FREQUENCY = 200.0
 CHAIN_WINDOW = (0.25e-3, 0.5e-3)
 POWERUP_WINDOW = (0.6e-3, 1.2e-3)
 
-BW_TONES = (1e3, 2e3, 3e3, 4e3, 5e3, 6e3)
-BW_WINDOW = (0.6e-3, 1.6e-3)
+BW_TONES = tuple(k * 1e4 / 6 for k in (1, 2, 3, 4))
+BW_WINDOW = (0.6e-3, 1.2e-3)
 
 # The offset bench writes two records from reset, Vin = 0 and Vin = +1 mV,
 # each judged over its last OFFSET_PERIODS chopping periods.
