@@ -25,24 +25,25 @@ INTAC chain, 200 Hz full-scale sine
 
 * The sine starts at 0 V, where its slope is steepest, so the fit over a
 * short window rests on the slope rather than on the curvature near a peak.
-* Each path capacitor starts at the lag of the settled output there: about
-* -0.075 of the 0.4 V full-scale output for a 60 us baseband time constant,
-* -30 mV across a pair, so icd is -15 mV. Started at the +5 mV peak, the
-* fit rested on the curvature of a short arc, and a start transient of a few
-* mV moved it by more than 1 dB.
+* Each path capacitor starts at the lag of the settled output when the first
+* path connects, about 20 us after t = 0: -0.05 of the 0.4 V full-scale
+* output for a 60 us baseband time constant, -20 mV across a pair, so icd is
+* -10 mV. Started at the lag at t = 0 (-15 mV), the start transient moved
+* the figure by 0.03 dB when the window opened 0.05 ms later.
 vsigp inp bp sin(0  2.5m 200)
 vsign inn bn sin(0 -2.5m 200)
 
 * A 1 Tohm shunt on every node (1 pA/V) carries the solver through the
 * chopper drivers' bootstrap edges. Without it the run stopped at 149 us with
 * 'timestep too small' at the bridge node bp.
-.option method=gear reltol=1e-4 rshunt=1e12
+* KLU is about 13% faster than the default sparse solver on this deck.
+.option method=gear reltol=1e-4 rshunt=1e12 klu
 
 .control
 set num_threads=1
 
 * one start value serves the .ic lines and the start check below
-let icd_start = -15m
+let icd_start = -10m
 alterparam icd = $&icd_start
 reset
 
@@ -52,7 +53,7 @@ reset
 
 save v(inp) v(inn) v(outap) v(outan) v(outbp) v(outbn)
 save v(clk) v(rstn) v(xdut.cha) v(xdut.chb) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3) v(xdut.ph4) v(xdut.grstn)
-tran 50n 0.5m 0 100n
+tran 50n 0.4m 0 100n
 rusage time
 
 * A run that stops early would still linearize to its full length, so the
@@ -63,7 +64,7 @@ rusage time
 * starts at 2 icd.
 let reached = time[length(time) - 1]
 let start_error = abs(v(outap)[0] - v(outan)[0] - 2 * icd_start)
-if reached < 0.4999e-3
+if reached < 0.3999e-3
   echo "chain: run stopped at $&reached s"
 else
 if start_error > 1m

@@ -23,17 +23,17 @@ vsign inn bn 0
 set num_threads=1
 save vvdda#branch vvddd#branch
 save v(clk) v(rstn) v(xdut.cha) v(xdut.chb) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3) v(xdut.ph4) v(xdut.grstn)
-tran 50n 0.2m 0 100n
+tran 50n 0.12m 0 100n
 rusage time
-meas tran ia avg vvdda#branch from=0.1m to=0.2m
-meas tran id avg vvddd#branch from=0.1m to=0.2m
+meas tran ia avg vvdda#branch from=0.06m to=0.12m
+meas tran id avg vvddd#branch from=0.06m to=0.12m
 let idd = -1e6 * (ia + id)
 echo "idd_ua = $&idd"
 
 * The edge record is written only when the run reached its end, so the post
 * step refuses a run that stopped early.
 let reached = time[length(time) - 1]
-if reached < 0.1999e-3
+if reached < 0.1199e-3
   echo "supply: run stopped at $&reached s"
 else
   set wr_singlescale

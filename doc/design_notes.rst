@@ -269,6 +269,60 @@ fix. Figures in this table come from block or chain benches on the schematic.
      - A .nodeset hint near the settled replica loop (VG 0.7 V, rd 0.82 V):
        source stepping then converges at every corner and the margins are
        99 to 106 deg (OTA) and 79 to 82 deg (CMFB), as before.
+   * - The chain at tt read 37.72 dB on pair A and 37.56 dB on pair B, and
+       the figure moved by 0.3 dB with its window (review finding U3).
+     - The stated start values of the Cin plates and the OTA inputs (vdd/2)
+       were applied at t = 0, when every supply of the chain is still at
+       0 V. The reset switches' PMOS conducted in that operating point, and
+       the supply ramp then lifted the CMFB averager to 0.86 V through its
+       capacitors to VDDA. The CMFB cut the top current, and the OTA sat in
+       reset with its inputs and outputs at 0.21 V. After the reset the
+       inputs stayed 0.39 V below VCM, with the DC feedback element off
+       (VG 0.19 V), and recovered over about 0.6 ms (tt, co-simulation view,
+       development runs).
+     - Those start values follow the supply: VCM when the analog supply
+       starts at full value (bw), 0 V when it ramps from 0 V (chain). The OTA
+       inputs then leave reset 37 mV above VCM and stay there, as in the
+       startup bench. The path capacitors start at the settled output's lag
+       when the first path connects (icd = -10 mV instead of -15 mV). The
+       transistor-view chain at tt, 0.5 ms with icd = -15 mV, read 38.089 and
+       38.072 dB over 0.25 to 0.5 ms (development run); the co-simulation
+       view gave the same figures to 1 mdB. With icd = -10 mV (co-simulation
+       view, development run) the pairs read 38.035 and 37.997 dB over 0.2 to
+       0.4 ms and 38.022 and 38.006 dB over 0.25 to 0.5 ms.
+   * - The oxide row read 1.387, 1.357 and 1.371 vdd at tt, slow and fast
+       (drive, CI run of 908763a).
+     - The figure took each switch's gate against its bulk at VSS while its
+       channel was formed, which is not across the oxide, from 8,100
+       generated lines in the deck.
+     - meas/oxide.py reads every driver and switch terminal from a record on
+       ngspice's own time points and takes Vgs and Vgd at every instant and
+       Vgb only while a device has no channel. The first driver then read
+       1.131, 1.121 and 1.150 vdd (drive, development run).
+   * - The chopper driver's bottom plate dipped to -0.16 V when CK rose,
+       which put 1.15 vdd on its bootstrapped devices at fast.
+     - G's first step drew its charge from the boost capacitor in about
+       0.15 ns, faster than the reset stack could hold the bottom plate.
+     - In intac_chopdrv, xm27 is as wide as the pass device and feeds the
+       step from VDD, and xm30 is 0.5 um long. The drive bench reads 1.078,
+       1.118 and 1.074 vdd at tt, slow and fast (development runs). Row oxide
+       stays open (signoff/pending): the three attempts are listed there.
+   * - A wider top-plate recharge in intac_bootdrv (xm4 at 1 um) raised the
+       demodulator switch's Ron at fast from 7.0 to 29.2 kohm and the charge
+       drawn per firing to 10.96 fC (drive, development run).
+     - Not found.
+     - Not kept.
+   * - Long hold pull-downs in the chopper driver (xm15 and xm16 at 0.5 um)
+       kicked nq2 to 1.10 vdd, and a long xm26 in intac_bootdrv raised the
+       demodulator switch's Ron at fast to 10.4 kohm (drive, development run).
+     - The slow hold edge.
+     - Not kept.
+   * - The demodulator driver's turn-off still dips pg to -0.32 V and the
+       bottom plate to -0.07 V at fast, which gives its xm3 1.07 vdd (drive,
+       development run).
+     - When CK falls, pg floats low while xm5 is still on, so G's pull-down
+       drags the top plate with it.
+     - Open: pg must return to the top plate before G falls.
 
 
 2 Simulation time
