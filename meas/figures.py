@@ -29,11 +29,17 @@ POWERUP_WINDOW = (0.6e-3, 1.2e-3)
 BW_TONES = tuple(k * 1e4 / 6 for k in (1, 2, 3, 4))
 BW_WINDOW = (0.6e-3, 1.2e-3)
 
-# The offset bench writes two records from reset, Vin = 0 and Vin = +1 mV,
-# each judged over its last OFFSET_PERIODS chopping periods.
+# The offset bench holds Vin = 0 until OFFSET_T0, a chopping-period boundary,
+# and then steps it to +1 mV. Offset and ripple come from the last
+# OFFSET_PERIODS periods before the step, the gain from the periods after the
+# first one that follows it.
 OFFSET_STEP = 1e-3
 OFFSET_PERIODS = 10
-OFFSET_RECORD_END = 0.46e-3
+OFFSET_T0 = 437.5e-6
+OFFSET_SKIP = 1
+OFFSET_GAIN_PERIODS = 5
+OFFSET_RECORD_END = OFFSET_T0 + (OFFSET_SKIP + OFFSET_GAIN_PERIODS) * CHOP_PERIOD
+BOUNDARY_TOLERANCE = 50e-9
 
 
 def worst_two_sided(values, low, high):
@@ -105,25 +111,32 @@ def bw(folder):
     }
 
 
-def offset(folder):
-    for name in ("zero", "step"):
-        check_clock(folder, f"offset_{name}", OFFSET_RECORD_END)
-    span = OFFSET_PERIODS * CHOP_PERIOD
-    records = {name: load(folder / f"offset_{name}.dat", PAIRS, stop=OFFSET_RECORD_END)
-               for name in ("zero", "step")}
-    zero = records["zero"].window(OFFSET_RECORD_END - span, OFFSET_RECORD_END)
-    step = records["step"].window(OFFSET_RECORD_END - span, OFFSET_RECORD_END)
-    samples = int(round(CHOP_PERIOD / zero.step))
-    for record in records.values():
-        if abs(samples * record.step - CHOP_PERIOD) > 1e-3 * CHOP_PERIOD:
-            raise RecordError("record step does not divide the chopping period")
+def check_boundary(clock, moment):
+    """Refuse a bench time that is not a chopping-period boundary.
 
-    results = {}
-    gains = {}
-    for pair in PAIRS:
-        results[pair] = chopper.offset_and_ripple(zero[pair], step[pair], OFFSET_STEP,
-                                                  samples, OFFSET_PERIODS, label=pair)
-        gains[pair] = results[pair][2]
+    Quarter 1 of the first period starts when GRSTN rises.
+    """
+    first = clock.placed["grstn", "rise", 0][1]
+    periods = (moment - first) / CHOP_PERIOD
+    if periods < 0 or abs(periods - round(periods)) * CHOP_PERIOD > BOUNDARY_TOLERANCE:
+        raise RecordError(f"{moment * 1e6:.6g} us is not a chopping-period boundary "
+                          f"(GRSTN rose at {first * 1e6:.6g} us)")
+
+
+def offset(folder):
+    clock = check_clock(folder, "offset", OFFSET_RECORD_END)
+    check_boundary(clock, OFFSET_T0)
+    record = load(folder / "offset.dat", PAIRS, stop=OFFSET_RECORD_END)
+    samples = int(round(CHOP_PERIOD / record.step))
+    if abs(samples * record.step - CHOP_PERIOD) > 1e-3 * CHOP_PERIOD:
+        raise RecordError("record step does not divide the chopping period")
+
+    zero = record.window(OFFSET_T0 - OFFSET_PERIODS * CHOP_PERIOD, OFFSET_T0)
+    step = record.window(OFFSET_T0 + OFFSET_SKIP * CHOP_PERIOD, OFFSET_RECORD_END)
+    results = {pair: chopper.offset_and_ripple(zero[pair], step[pair], OFFSET_STEP, samples,
+                                               OFFSET_PERIODS, label=pair)
+               for pair in PAIRS}
+    gains = {pair: results[pair][2] for pair in PAIRS}
     check_polarity(gains)
 
     offsets = [1e6 * results[pair][0] for pair in PAIRS]
@@ -136,6 +149,7 @@ def offset(folder):
         "ripple_b_uv": ripples[1],
         "ripple_uv": worst_magnitude(ripples),
         "offset_gain_db": float(sine.gain_db(min(gains.values(), key=abs))),
+        "offset_halves_uv": max(results[pair][3] for pair in PAIRS),
     }
 
 

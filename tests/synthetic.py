@@ -39,6 +39,16 @@ def chopper_ripple(time, amplitude, period=20e-6):
     return amplitude * shape / np.max(np.abs(shape))
 
 
+def chopper_step(time, start, level, onset, ratio, period=20e-6):
+    """A first-order approach from start to level, beginning at onset.
+
+    The remaining distance falls by `ratio` every period, so the means of
+    whole periods counted from onset approach level geometrically.
+    """
+    elapsed = np.clip(np.asarray(time) - onset, 0.0, None)
+    return level + (start - level) * ratio ** (elapsed / period)
+
+
 # ------------------------------------------------------------------------------
 # Clock generator records
 # ------------------------------------------------------------------------------

@@ -42,14 +42,15 @@ def test_chain_truncated_fails(tmp_path):
         figures.chain(tmp_path)
 
 
-def offset_record(folder, offset_a, offset_b, gain=80.0, stop=figures.OFFSET_RECORD_END):
+def offset_record(folder, offset_a, offset_b, gain=80.0, stop=figures.OFFSET_RECORD_END,
+                  release=5.6e-6):
+    synthetic.clock_record(folder / "offset_edges.dat", figures.OFFSET_RECORD_END, release)
     time = synthetic.grid(stop)
     ripple = synthetic.chopper_ripple(time, gain * 1e-6)
-    for name, vin in (("zero", 0.0), ("step", figures.OFFSET_STEP)):
-        synthetic.clock_record(folder / f"offset_{name}_edges.dat", figures.OFFSET_RECORD_END)
-        synthetic.write(folder / f"offset_{name}.dat", time,
-                        {"outa": gain * (vin + offset_a) + ripple,
-                         "outb": gain * (vin + offset_b) + 2 * ripple})
+    vin = synthetic.chopper_step(time, 0.0, figures.OFFSET_STEP, figures.OFFSET_T0, 0.8)
+    synthetic.write(folder / "offset.dat", time,
+                    {"outa": gain * (vin + offset_a) + ripple,
+                     "outb": gain * (vin + offset_b) + 2 * ripple})
 
 
 @pytest.mark.parametrize("offsets", [(10e-6, -60e-6), (-60e-6, 10e-6)])
@@ -58,34 +59,49 @@ def test_offset_prints_worse_pair_in_both_orders(tmp_path, offsets):
     result = figures.offset(tmp_path)
     assert result["offset_uv"] == pytest.approx(60.0, abs=1e-3)
     assert result["ripple_uv"] == pytest.approx(2.0, rel=1e-3)
+    assert result["offset_halves_uv"] < 1e-3
+
+
+@pytest.mark.parametrize("gain", [40.0, 80.0, 160.0])
+def test_offset_gain_comes_from_the_step(tmp_path, gain):
+    offset_record(tmp_path, 10e-6, -20e-6, gain=gain)
+    result = figures.offset(tmp_path)
+    assert result["offset_gain_db"] == pytest.approx(20 * np.log10(gain), abs=1e-3)
+    assert result["offset_uv"] == pytest.approx(20.0, abs=1e-3)
 
 
 def test_offset_swapped_pair_fails(tmp_path):
     offset_record(tmp_path, 0.0, 0.0, gain=80.0)
-    for name in ("zero", "step"):
-        path = tmp_path / f"offset_{name}.dat"
-        record = path.read_text().splitlines()
-        header, rows = record[0], [line.split() for line in record[1:]]
-        for row in rows:
-            row[2] = f"{-float(row[2]):.12e}"
-        path.write_text("\n".join([header] + [" ".join(r) for r in rows]) + "\n")
+    path = tmp_path / "offset.dat"
+    record = path.read_text().splitlines()
+    header, rows = record[0], [line.split() for line in record[1:]]
+    for row in rows:
+        row[2] = f"{-float(row[2]):.12e}"
+    path.write_text("\n".join([header] + [" ".join(r) for r in rows]) + "\n")
     with pytest.raises(RecordError, match="outb has inverted polarity"):
         figures.offset(tmp_path)
 
 
-def test_offset_truncated_step_record_fails(tmp_path):
+def test_offset_truncated_record_fails(tmp_path):
     offset_record(tmp_path, 0.0, 0.0)
-    path = tmp_path / "offset_step.dat"
+    path = tmp_path / "offset.dat"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
     with pytest.raises(RecordError, match="truncated"):
         figures.offset(tmp_path)
 
 
-def test_offset_missing_record_fails(tmp_path):
+@pytest.mark.parametrize("name", ["offset.dat", "offset_edges.dat"])
+def test_offset_missing_record_fails(tmp_path, name):
     offset_record(tmp_path, 0.0, 0.0)
-    (tmp_path / "offset_zero.dat").unlink()
+    (tmp_path / name).unlink()
     with pytest.raises(RecordError, match="missing"):
+        figures.offset(tmp_path)
+
+
+def test_offset_step_off_period_boundary_fails(tmp_path):
+    offset_record(tmp_path, 0.0, 0.0, release=8.1e-6)
+    with pytest.raises(RecordError, match="not a chopping-period boundary"):
         figures.offset(tmp_path)
 
 
