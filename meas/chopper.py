@@ -8,6 +8,10 @@ import numpy as np
 from .records import RecordError
 
 SETTLED_UV = 0.5
+
+# Five period means of a step with two time constants, whose fitted limit is
+# 40% off, still fit one geometric approach within 0.7% of the change, so the
+# fit residual is held to 0.1%. The bench's steps fit within about 1e-6.
 FIT_RESIDUAL = 1e-3
 GAIN_MIN = 1.0
 STEP_PERIODS_MIN = 4
