@@ -95,4 +95,4 @@ signoff/pending.
 | tests/ | pytest tests of meas/, with cases/ |
 | benches/clkgen/ | Icarus benches of the clock generator's RTL and netlist |
 | doc/ | design review and design notes |
-| tools/ | set-up and netlist helpers; fpe_trap.c, a NaN trap for ngspice runs under gdb (a diagnostic, not run by CI) |
+| tools/ | set-up and netlist helpers; fpe_trap.c, a NaN trap for ngspice runs under gdb, and psp103_diag.sh, a build of the kit's PSP103 that reports runaway Newton iterates (diagnostics, not run by CI) |
