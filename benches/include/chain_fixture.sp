@@ -39,14 +39,6 @@ cpadn inn 0 1p
 * with 'timestep too small' at slow.
 vclk  clksrc 0 pulse(0 {vdd} 0 100p 100p 1.2499u 2.5u)
 rclk  clksrc clk 50
-
-* ngspice's pulse source loses the breakpoint at the end of a rise when the
-* rise starts where its period arithmetic rounds down (67.5, 77.5, 272.5 and
-* 312.5 us here). The step after such an edge was then 10 ns across the whole
-* rise, and the first Newton iterate threw the flip-flops' clock nodes to
-* -11 V, from which the kit's PSP103 reached NaN. This zero-volt source only
-* adds a breakpoint 50 ps into every clock edge, so no step crosses one.
-vclkmark clkmark 0 pulse(0 0 50p 100p 100p 1.2499u 2.5u)
 vrst  rstsrc 0 pwl(0 0 {trst} 0 {trst+100p} {vdd})
 rrst  rstsrc rstn 50
 ibias vdda ibias 5u
