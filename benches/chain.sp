@@ -4,13 +4,13 @@ INTAC chain, 200 Hz full-scale sine
 * ==============================================================================
 
 .param vdd=1.2
-* Every supply and the bridge ramp from 0 V over 2 us with RSTN low, as on a
+* Every supply and the bridge ramp from 0 V over 4 us with RSTN low, as on a
 * chip: the operating point with the clock generator's flip-flops at full
 * supply ends in NaN at slow, -40 C, and a digital supply ramped alone below
 * the bridge common mode stopped runs at tt with 'timestep too small' in the
 * ramp (the drivers' wells below their sources). The precharge quarter then
 * sets the Cin plates, and the path capacitors keep their stated start values.
-.param trst=5.6u rampfrom=0 rampdfrom=0 tramp=2u
+.param trst=5.6u rampfrom=0 rampdfrom=0 tramp=4u
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -36,8 +36,12 @@ vsign inn bn sin(0 -2.5m 200)
 * A 1 Tohm shunt on every node (1 pA/V) carries the solver through the
 * chopper drivers' bootstrap edges. Without it the run stopped at 149 us with
 * 'timestep too small' at the bridge node bp.
+* reltol 1e-3 gives the same edges as 1e-4 once every clock edge has its
+* breakpoint (include/dut_transistor.sp), and the same gain to 0.01 dB in
+* half the CPU. Under 1e-3 a 2 us supply ramp stopped at slow at 0.88 us with
+* 'timestep too small', and a 1 us ramp at 0.41 us; the 4 us ramp runs.
 * KLU is about 13% faster than the default sparse solver on this deck.
-.option method=gear reltol=1e-4 rshunt=1e12 klu
+.option method=gear reltol=1e-3 rshunt=1e12 klu
 
 .control
 set num_threads=1

@@ -21,6 +21,13 @@
 vddd    vddd     0        {vdd}
 vclk    clk_src  0        pulse(0 {vdd} 1.25u 100p 100p 1.2499u 2.5u)
 rclk    clk_src  clk      50
+
+* ngspice's pulse source loses the breakpoint at the end of some rises, and
+* a step across such an edge throws the flip-flops' clock nodes far out. This
+* source carries no current and only adds a breakpoint 50 ps into every edge,
+* as in the chain benches. Without it, reltol 1e-3 put 14 edges off the
+* phase table at tt; with it, none at any corner.
+vclkmark  clkmark  0      pulse(0 0 {1.25u+50p} 100p 100p 1.2499u 2.5u)
 vrstn   rstn_src 0        pwl(0 0 5.6u 0 5.6001u {vdd})
 rrstn   rstn_src rstn     50
 
@@ -41,7 +48,7 @@ cl_grstn  grstn  0  20f
 
 * The operating point at slow (-40 C) ends in NaN unless every node has a
 * shunt. The 10 Gohm shunts draw 0.1 nA a node and move no edge.
-.option method=gear reltol=1e-4 rshunt=1e10
+.option method=gear reltol=1e-3 rshunt=1e10
 
 .control
 set num_threads=1

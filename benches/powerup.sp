@@ -29,13 +29,13 @@ set num_threads=1
 
 save v(inp) v(inn) v(outap) v(outan) v(outbp) v(outbn)
 save v(clk) v(rstn) v(xdut.cha) v(xdut.chb) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3) v(xdut.ph4) v(xdut.grstn)
-tran 50n 1.2m 0 100n
+tran 50n 1.0m 0 100n
 rusage time
 
 * A run that stops early would still linearize to its full length, so the
 * records are written only when it reached its end.
 let reached = time[length(time) - 1]
-if reached < 1.1999e-3
+if reached < 0.9999e-3
   echo "powerup: run stopped at $&reached s"
 else
   let vin  = v(inp) - v(inn)

@@ -17,7 +17,8 @@ vsign inn bn 0
 
 * 1 Tohm on every node carries the solver through the chopper drivers'
 * bootstrap edges, as in the chain bench.
-.option method=gear reltol=1e-4 rshunt=1e12
+* Run at tt alone, where reltol 1e-3 gives the chain's edges and gain.
+.option method=gear reltol=1e-3 rshunt=1e12 klu
 
 .control
 set num_threads=1

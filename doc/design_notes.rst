@@ -323,6 +323,81 @@ fix. Figures in this table come from block or chain benches on the schematic.
      - When CK falls, pg floats low while xm5 is still on, so G's pull-down
        drags the top plate with it.
      - Open: pg must return to the top plate before G falls.
+   * - The transistor-view chain at slow stopped at the CLK edge at 77.5 us,
+       and passed 67.5 us only after ngspice cut its step three times.
+     - ngspice's pulse source loses the breakpoint at the end of a rise when
+       the edge's start time over the period rounds just below a whole
+       number: 67.5, 77.5, 272.5 and 312.5 us for the bench clock (the
+       source alone into an RC shows exactly these four). The step after
+       such an edge was 10 ns across the whole rise. A diagnostic build of the
+       kit's PSP103 source (tools/psp103_diag.sh, never used for a figure)
+       showed the first iterate of that step with the flip-flops' internal
+       clock nodes at -11 V, and later iterates up to 8.7e7 V, where JUNCAP2's
+       SRH square root turns NaN.
+     - A zero-volt pulse source in the transistor view adds a breakpoint
+       50 ps into every clock edge, so no step crosses one. The slow chain
+       then ran to 0.5 ms with every edge on the phase table (development
+       run, before the start fix above).
+   * - The same breakpoint in the shared chain fixture moved the stops of
+       the co-simulated offset samples at slow, -40 C (sample 2 at
+       237.5 us, and with the one-core deck both samples 1 and 2 at
+       507.5 us; development runs).
+     - The co-simulated view needs no breakpoint, because its input bridge
+       puts an event on every clock edge, and the added time points only
+       moved chance hits of the stop below.
+     - The breakpoint is kept to the transistor view
+       (benches/include/dut_transistor.sp).
+   * - The transistor view needed reltol 1e-4 to give the RTL's edges
+       (entry above on reltol 1e-3 to 2e-4), which set the cost of the chain
+       and supply benches.
+     - The same lost breakpoints: alone at tt with reltol 1e-3, clkview put
+       14 edges off the phase table without the breakpoint source and none
+       with it, at tt, slow and fast (60 to 68 s of CPU each, development
+       runs).
+     - clkview, chain and supply run at reltol 1e-3 with the breakpoint
+       source. The chain at tt and fast read 38.036 / 37.997 and 38.045 /
+       38.033 dB under 1e-3 against 38.036 / 37.998 dB at tt under 1e-4, in
+       521 and 525 s against 882 s (0.4 ms, development runs).
+   * - Under reltol 1e-3 the chain at slow stopped in its 2 us supply ramp at
+       0.88 us, and with a 1 us ramp at 0.41 us, 'timestep too small' at the
+       bridge node.
+     - Not traced. Stops in the ramp at 0.8 to 0.9 us were also seen under
+       trap and other loose settings before (entry on the slow-corner stop).
+     - The chain ramps its supplies over 4 us. At slow it then ran to its
+       end under 1e-3 in 513 s and read 37.68 / 37.59 dB, against 37.67 /
+       37.60 dB under 1e-4 with the 2 us ramp in 996 s (development runs).
+   * - The one-core offset deck stopped at slow, -40 C, samples 1 and 3 at
+       23.75 and 253.75 us, at the first PH2 and a PH4 rise, with
+       'timestep too small' (development runs with xtrtol=7).
+     - A time step across the phase edge, which xtrtol=7 allows. Attempts:
+       the breakpoint source in the shared fixture moved the stops (samples 1
+       and 2 at 507.5 us); 5 fF in place of 1 fF on gc, off and offb of
+       intac_chopdrv left both stops exactly where they were; the default
+       truncation tolerance (no xtrtol) ran samples 1 to 3 to their end at
+       341 to 358 s each, 50% more CPU; xtrtol=3 ran them to their end at
+       273 to 290 s each, but the full set of 16 then stopped samples 3 and
+       4 at -40 C (143.75 and 533.75 us, again PH2 and PH4 rises; development
+       runs). Every stop seen is at a PH2 or PH4 rise, never PH1 or PH3,
+       whose paths differ only in carrying the output and its 1 pF load.
+     - Open, listed under offset and ripple. The bench keeps xtrtol=7,
+       because the other settings moved the stops rather than removed them.
+   * - The co-simulated offset sample 6 at -40 C stops at 57.5 us, 6.5 ns
+       after a chopper edge, and sample 1 of the one-core deck at 23.75 us.
+     - At every chopper change, Newton iterates inside intac_chopdrv reach
+       14 to 17 V on its minimum logic nodes (gc, offb) with 1 fF of wire
+       each (diagnostic build, development run to 58 us), and a NaN ends the
+       run by chance. The same driver's xm10 was the device that the
+       floating-point trap caught earlier.
+     - Open, listed under offset and ripple.
+   * - The offset record with its Vin = 0 window ending at 0.36 to 0.40 ms
+       failed the halves check at slow, -40 C, sample 2 (0.51 to 0.79 uV).
+     - The path capacitors start several uV (input-referred) off, because
+       the OTA outputs' common mode sits a few mV below VCM (CMFB error,
+       -4 mV in reset and -8.6 mV running at tt) while the start values are
+       vdd/2, and they settle by only 0.80 a period at -40 C (0.76 at 85 C).
+     - The +1 mV step is at 437.5 us (period boundary 21; chopping periods
+       start at 17.5 us, when GRSTN rises), which leaves 0.32 uV between the
+       halves in that sample (development run).
 
 
 2 Simulation time

@@ -217,6 +217,52 @@ alone. Their rows follow.
      - medium
      - Open-loop gain checked against the loss that the chain shows.
      - chain at every corner (row gain_200hz).
+   * - U1
+     - Row oxide read 1.39, 1.36 and 1.37 vdd from each switch's gate
+       against its bulk while its channel was formed, which is not across
+       the oxide.
+     - high
+     - The figure is the gate-oxide voltage the row names, from
+       meas/oxide.py. The chopper driver's bottom-plate dip at CK rise is
+       reduced, and the bench clock comes from a kit buffer on VDDD.
+     - drive at every corner (row oxide); tests/test_oxide.py.
+   * - U2
+     - The transistor-view chain at slow and one offset sample stop on a NaN
+       of the kit's PSP103 model.
+     - high
+     - The chain's cause is a breakpoint that ngspice's pulse source loses
+       at some clock edges. A zero-volt source adds one 50 ps into every
+       edge in the transistor view. The offset stops are thrown iterates in
+       the chopper driver's logic at chopper edges, still open.
+     - chain at slow (row gain_200hz); offset at slow.
+   * - U3
+     - The chain under-reads its gain by about 0.4 dB at tt, and its pairs
+       differ by 0.16 dB.
+     - medium
+     - The Cin plates and OTA inputs start at 0 V under a supply ramp from
+       0 V, and the path capacitors at the output's lag when the first path
+       connects.
+     - chain at every corner (rows function_tt and gain_200hz).
+   * - U4
+     - CI costs 180 CPU minutes, and would exceed two hours on two cores
+       once the remaining parts are built.
+     - high
+     - One core per offset sample with its gain from a step in the same
+       record, a 0.4 ms chain record with KLU, reltol 1e-3 in the transistor
+       view above the low supply, four bandwidth tones in a 0.6 ms window,
+       and a 0.12 ms supply record.
+     - the CPU table of the last CI run in the design notes.
+   * - U5
+     - The demodulator driver draws 2.56 fC per firing from the path
+       capacitor at slow, and paths differ by 0.84 fC.
+     - low
+     - Kept as a printed figure for the datasheet.
+     - drive at every corner.
+   * - U6
+     - The output is not valid for about 1 ms after power-up.
+     - low
+     - The powerup bench prints the start-up time.
+     - powerup at slow.
 
 2 Change to the plan
 ====================
@@ -229,9 +275,11 @@ The chopper's four drivers are their own subcircuit, intac_chopdrv, the first
 cut of the bootstrapped driver. The demodulator's eight drivers are the lean
 intac_bootdrv. This change has had no review of its own yet.
 
-The offset bench runs two cores on one co-simulated clock generator, one at
-Vin = 0 and one at +1 mV, because the co-simulator neither restarts after a
-reset nor runs twice in one deck.
+The offset bench runs one core on the co-simulated clock generator, at
+Vin = 0 until a chopping-period boundary and at +1 mV after it. Offset and
+ripple come from the 10 periods before the step, and the gain from the
+geometric approach of the period means after it, because the co-simulator
+neither restarts after a reset nor runs twice in one deck.
 
 3 State of the covering runs
 ============================

@@ -24,7 +24,7 @@ CHOP_PERIOD = 20e-6
 
 CHAIN_FREQUENCY = 200.0
 CHAIN_WINDOW = (0.2e-3, 0.4e-3)
-POWERUP_WINDOW = (0.6e-3, 1.2e-3)
+POWERUP_WINDOW = (0.5e-3, 1.0e-3)
 
 BW_TONES = tuple(k * 1e4 / 6 for k in (1, 2, 3, 4))
 BW_WINDOW = (0.6e-3, 1.2e-3)
