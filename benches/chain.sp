@@ -4,13 +4,13 @@ INTAC chain, 200 Hz full-scale sine
 * ==============================================================================
 
 .param vdd=1.2
-* Every supply and the bridge ramp from 0 V over 4 us with RSTN low, as on a
+* Every supply and the bridge ramp from 0 V over 2 us with RSTN low, as on a
 * chip: the operating point with the clock generator's flip-flops at full
 * supply ends in NaN at slow, -40 C, and a digital supply ramped alone below
 * the bridge common mode stopped runs at tt with 'timestep too small' in the
 * ramp (the drivers' wells below their sources). The precharge quarter then
 * sets the Cin plates, and the path capacitors keep their stated start values.
-.param trst=5.6u rampfrom=0 rampdfrom=0 tramp=4u
+.param trst=5.6u rampfrom=0 rampdfrom=0 tramp=2u icshift=0
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -36,12 +36,9 @@ vsign inn bn sin(0 -2.5m 200)
 * A 1 Tohm shunt on every node (1 pA/V) carries the solver through the
 * chopper drivers' bootstrap edges. Without it the run stopped at 149 us with
 * 'timestep too small' at the bridge node bp.
-* reltol 1e-3 gives the same edges as 1e-4 once every clock edge has its
-* breakpoint (include/dut_transistor.sp), and the same gain to 0.01 dB in
-* half the CPU. Under 1e-3 a 2 us supply ramp stopped at slow at 0.88 us with
-* 'timestep too small', and a 1 us ramp at 0.41 us; the 4 us ramp runs.
 * KLU is about 13% faster than the default sparse solver on this deck.
-.option method=gear reltol=1e-3 rshunt=1e12 klu
+.option method=gear reltol=1e-4 rshunt=1e12 klu
+.csparam supply={vdd}
 
 .control
 set num_threads=1
@@ -50,6 +47,15 @@ set num_threads=1
 let icd_start = -10m
 alterparam icd = $&icd_start
 reset
+
+* reltol 1e-3 above the low supply. Once every clock edge has its breakpoint
+* (include/dut_transistor.sp), it gives the same edges and the same gain to
+* 1 mdB as 1e-4 at tt and fast in 40% less CPU. At 1.08 V the supply ramp
+* under 1e-3 stopped with 'timestep too small' in three of four variants
+* (0.41 to 1.55 us), so 1e-4 stays there.
+if supply > 1.1
+  option reltol=1e-3
+end
 
 * Default truncation tolerance at every corner. trtol=1 was set at fast when
 * a 0.6 ms record lost CHA edges from 517 us; the 0.5 ms record keeps every

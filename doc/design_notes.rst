@@ -354,8 +354,8 @@ fix. Figures in this table come from block or chain benches on the schematic.
        14 edges off the phase table without the breakpoint source and none
        with it, at tt, slow and fast (60 to 68 s of CPU each, development
        runs).
-     - clkview, chain and supply run at reltol 1e-3 with the breakpoint
-       source. The chain at tt and fast read 38.036 / 37.997 and 38.045 /
+     - clkview, supply and the chain at tt and fast run at reltol 1e-3 with
+       the breakpoint source. The chain at tt and fast read 38.036 / 37.997 and 38.045 /
        38.033 dB under 1e-3 against 38.036 / 37.998 dB at tt under 1e-4, in
        521 and 525 s against 882 s (0.4 ms, development runs).
    * - Under reltol 1e-3 the chain at slow stopped in its 2 us supply ramp at
@@ -363,9 +363,13 @@ fix. Figures in this table come from block or chain benches on the schematic.
        bridge node.
      - Not traced. Stops in the ramp at 0.8 to 0.9 us were also seen under
        trap and other loose settings before (entry on the slow-corner stop).
-     - The chain ramps its supplies over 4 us. At slow it then ran to its
-       end under 1e-3 in 513 s and read 37.68 / 37.59 dB, against 37.67 /
-       37.60 dB under 1e-4 with the 2 us ramp in 996 s (development runs).
+     - A 4 us ramp ran to its end at slow under 1e-3 in 513 s and read
+       37.68 / 37.59 dB, against 37.67 / 37.60 dB under 1e-4 with the 2 us
+       ramp in 996 s (development runs). With the path capacitors started
+       3 mV lower it stopped at 1.55 us (CI run of 1410ccd), so the chain
+       keeps the 2 us ramp and reltol 1e-4 at the low supply, and uses 1e-3
+       above it, where every run so far reached its end. The chain's path
+       capacitors start at vdd/2.
    * - The one-core offset deck stopped at slow, -40 C, samples 1 and 3 at
        23.75 and 253.75 us, at the first PH2 and a PH4 rise, with
        'timestep too small' (development runs with xtrtol=7).
