@@ -509,33 +509,88 @@ took 1693 s and summed 194 CPU minutes; the difference is run-to-run
 variation of this machine. The longest single run is the chain at tt,
 25 minutes. A slow chain that ran to its end would add about 20 minutes.
 
+The CI run of 85c4df0 (clean clone, 8 cores, every bench at once, 1338 s of
+wall time, SIGNOFF OPEN) gives the CPU of each bench in the table below, as
+the sum of ngspice's 'Total analysis time' over its runs. The runs of one
+bench share the machine with every other bench, so each costs 10 to 40% more
+than alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Bench
+     - Runs
+     - CPU min
+     - Record
+   * - offset (co-simulation view, one core)
+     - 16
+     - 63.2
+     - 0.5575 ms, 217 to 299 s a sample, -40 C sample 1 stopped at 23.75 us
+   * - chain (transistor view)
+     - 3
+     - 37.7
+     - 0.4 ms: tt 523 s and fast 544 s at reltol 1e-3, slow 1195 s at 1e-4
+   * - bw (co-simulation view)
+     - 3
+     - 28.4
+     - 1.2 ms, 550 to 579 s a corner
+   * - powerup (co-simulation view)
+     - 1
+     - 8.2
+     - 1.0 ms at slow
+   * - clkview (transistor view alone)
+     - 3
+     - 3.3
+     - 100 us, reltol 1e-3
+   * - supply (transistor view)
+     - 1
+     - 2.9
+     - 0.12 ms at tt, reltol 1e-3
+   * - drive, clkview_cosim, startup and the other block benches
+     - 
+     - 1.7
+     - 
+   * - Sum
+     - 
+     - 145.4
+     - longest run: chain at slow, 20 min
+
+The sum is 145 CPU minutes against the 130 that the simulation-time budget
+asks for these benches, so the budget is not met. The CI run of 8f4c001 cost
+180 minutes with a slow chain that stopped at 77.5 us. The levers that
+remain are the offset bench's Vin = 0 window, which waits for the path
+capacitors to follow the CMFB's common-mode error (0 to 6.5 mV below VCM at
+slow), and the chain at the low supply, which needs reltol 1e-4 in its
+supply ramp.
+
 3 Open items
 ============
 
 The items below that a row or part of the specification covers stand in
 signoff/pending; the others are weaknesses found here that no row judges yet.
 
-* Slow corner on transistors. The transistor-view chain stops at a CLK edge
-  at slow (section 1), so gain_200hz has no figure there, and one offset
-  sample (-40 C, sample 6) stops the same way, so offset and ripple stay
-  listed. Both stops are NaNs from the kit's PSP103 model; bw, powerup and
-  offset at slow now run at the default truncation tolerance, and a run
-  that stops gives no figure.
+* Offset samples at slow. The transistor-view chain at slow now runs to its
+  end, but in each run of the 16 co-simulated offset samples one or two at
+  -40 C stop at a PH2 or PH4 rise with 'timestep too small' (section 1), so
+  offset and ripple stay listed.
 * Start-up of the reset state (no row). From a cold start the OTA inputs
   leave reset 73 to 105 mV above VCM, because the CMFB averager lags the
   outputs during the ramp, and the DC feedback element's gate needs about
   0.6 ms at tt to settle (startup bench). The powerup row at slow is met
-  regardless. A reset that sets the OTA inputs to VCM without loading VCM,
+  regardless, and the powerup bench prints the start-up time, 368 us from
+  the start of the supply ramp at slow (CI run of 85c4df0). A reset that sets the OTA inputs to VCM without loading VCM,
   and a start for the replica loop that does not step VCM, are still to be
   designed.
-* Oxide. The drive bench reads 1.38 to 1.41 vdd, set by the switches' gate
-  against their bulk at VSS. The switches need their own isolated p-well with
-  the bulk at the channel, and the driver's bottom-plate dips (50 to 100 mV)
-  must go.
+* Oxide. The drive bench reads 1.07 to 1.12 vdd on the figure that the row
+  names (section 1). At slow the demodulator switch's gate-to-bulk reaches
+  S + Vth as its channel ends, which only a bulk at S (an isolated p-well)
+  removes, and minimum gates kick 2 to 7% past the rails.
 * The chopper keeps the first-cut driver, because the lean driver at the
   chopper's sizes stopped every chain run with 'timestep too small'.
 * A reset asserted mid-run can pulse one demodulator phase in the gate
   netlist (clkgen bench).
 * The CPU budget of CI (section 2).
-* The transistor view of the clock generator depends on reltol=1e-4 to give
-  the right edges. The cause within the flip-flops' netlist was not found.
+* The transistor view's dependence on reltol 1e-4 came from clock edges whose
+  breakpoint ngspice's pulse source loses (section 1). The chain at the low
+  supply still needs 1e-4 in its supply ramp, for a cause not traced.

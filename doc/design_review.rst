@@ -339,6 +339,28 @@ The covering runs were run on the schematic, one bench at a time with
    * - T10
      - chain at tt and fast (row gain_200hz): 37.56 dB (development run) and
        37.96 dB (CI run of c07571d).
+   * - U1
+     - drive (CI run of 85c4df0): 1.078, 1.118 and 1.074 vdd at tt, slow
+       and fast on the corrected figure; the switches' gate-to-bulk while
+       conducting 1.38 to 1.39 vdd, printed apart; tests/test_oxide.py.
+       Row oxide not met after three recorded attempts, listed.
+   * - U2
+     - chain at slow runs to its end (37.67 and 37.60 dB, CI run of
+       85c4df0). offset at slow: -40 C sample 1 stopped at 23.75 us at a PH2
+       rise, so offset and ripple stay listed with the attempts in the design
+       notes.
+   * - U3
+     - chain at tt (CI run of 85c4df0): 38.036 and 37.997 dB on pairs A and
+       B (0.039 dB apart); the window opened 0.05 ms later reads 38.026 and
+       38.006 dB (moves of 0.011 and 0.009 dB).
+   * - U4
+     - The CPU table of the CI run of 85c4df0 in the design notes: 145 CPU
+       minutes against 130. Not met.
+   * - U5
+     - drive (CI run of 85c4df0): 3.31, 2.55 and 7.44 fC per firing at tt,
+       slow and fast, paths differing by 1.00, 0.83 and 2.85 fC.
+   * - U6
+     - powerup at slow (CI run of 85c4df0): 38.06 dB, start-up time 368 us.
 
 4 Cases of the second review of the plan
 ========================================

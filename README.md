@@ -25,19 +25,20 @@ capacitors cancel the amplifier's offset.
 
 The table gives every row of the specification with its figure at each
 corner. Every figure comes from the schematic (no block is drawn yet) and,
-unless a cell says otherwise, from the CI run of commit 908763a on a clean
+unless a cell says otherwise, from the CI run of commit 85c4df0 on a clean
 clone (`bash .ci/run`, which runs `signoff run signoff/intac.toml`;
-SIGNOFF OPEN, 32 minutes on 8 cores). Every row not met stands in
-signoff/pending with its reason, and CI prints that list.
+SIGNOFF OPEN, 18 of 25 items, 1338 s on 8 cores, 145 CPU minutes of
+analysis). Every row not met stands in signoff/pending with its reason, and
+CI prints that list.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| function_tt, gain_200hz | 37 to 39 dB | 37.56 dB (pair B; pair A 37.72) | no figure: the run stops at a CLK edge (77.5 us) on a NaN from the kit's PSP103 model; the co-simulated clock generator gives 37.93 dB (development run) | 37.97 dB (pair B; pair A 37.99) | chain (transistor view) |
-| offset | 30 uV max, 8 samples at slow, -40 C and 85 C | | 0.17 to 0.96 uV at -40 C (7 of 8 samples; sample 6 stopped at 57.5 us on the same NaN), 0.22 to 1.14 uV at 85 C (8 of 8) | | offset (co-simulation view) |
-| ripple | 10 uV max (stretch 2 uV) | | 0.76 to 1.23 uV at -40 C, 1.07 to 1.30 uV at 85 C, in the same 15 samples | | offset |
-| bandwidth | 1.5 to 4.5 kHz | 2.67 kHz | 1.75 kHz | 4.18 kHz | bw (co-simulation view) |
-| supply | 180 uA max | 105.5 uA | | | supply (transistor view) |
-| oxide | 1.0 vdd max | 1.39 | 1.36 | 1.37 | drive |
+| function_tt, gain_200hz | 37 to 39 dB | 37.997 dB (pair B; pair A 38.036) | 37.60 dB (pair B; pair A 37.67) | 38.033 dB (pair B; pair A 38.045) | chain (transistor view) |
+| offset | 30 uV max, 8 samples at slow, -40 C and 85 C | | 0.39 to 1.22 uV at -40 C (7 of 8 samples; sample 1 stopped at 23.75 us), 0.19 to 1.47 uV at 85 C (8 of 8) | | offset (co-simulation view) |
+| ripple | 10 uV max (stretch 2 uV) | | 0.84 to 1.15 uV at -40 C, 1.32 to 1.52 uV at 85 C, in the same 15 samples | | offset |
+| bandwidth | 1.5 to 4.5 kHz | 2.65 kHz | 1.74 kHz | 4.17 kHz | bw (co-simulation view) |
+| supply | 180 uA max | 105.7 uA | | | supply (transistor view) |
+| oxide | 1.0 vdd max | 1.078 | 1.118 | 1.074 | drive (not met) |
 | ota_pm | 55 deg min | 101 deg | 99 deg | 106 deg | loops |
 | cmfb_pm | 55 deg min | 80 deg | 79 deg | 82 deg | loops |
 | noise | 40 nV/rtHz max (stretch 25), estimate | 24.2 | | | noise (.noise folded with the read weight) |
@@ -45,19 +46,23 @@ signoff/pending with its reason, and CI prints that list.
 | clkgen_bench, clkgen_reset | 0 | 0 and 0 | | | clkgen (Icarus, RTL and netlist) |
 | flow_setup, flow_hold, flow_route | 0 ns min, 0 | not built | | | flow |
 
-The project's own rows in the same CI run: powerup_gain 38.02 dB at slow from
-a cold start (powerup); bias_start, VCN 10 us after a supply ramp, 427, 479 and
-381 mV at tt, slow and fast (startup); headroom (least Vds - Vdsat in the OTA
-at both output peaks) 69, 61 and 71 mV; dcfb_corner 280, 241 and 388 Hz; the
-clock generator's transistor view and co-simulation view with no edge off the
-phase table at any corner and chopper gaps of 1.26 to 1.90 ns. The
-demodulator alone (benches/demod.sp, development run) gives 2.56 kHz at tt.
+The project's own rows in the same CI run: powerup_gain 38.06 dB at slow from
+a cold start, with a start-up time of 368 us from the start of the supply
+ramp (powerup); bias_start, VCN 10 us after a supply ramp, 381 to 479 mV
+(startup); headroom 61 to 71 mV; dcfb_corner 241 to 388 Hz; both views of the
+clock generator with no edge off the phase table at any corner and chopper
+gaps of 1.26 to 2.0 ns. The drive bench also prints the switches'
+gate-to-bulk while conducting (1.38 to 1.39 vdd, across the depletion region
+rather than the oxide), the demodulator switch's Ron (4.5, 13.5 and 7.0 kohm
+at tt, slow and fast) and the boost charge drawn from the path capacitor per
+firing (3.31, 2.55 and 7.44 fC, paths differing by 1.00, 0.83 and 2.85 fC).
 
-The stops at slow come from the simulator, not from a fault found in the
-circuit: the kit's PSP103 model takes the square root of a slightly negative
-number for some biases, and ngspice then retries every smaller time step from
-the NaN it made (doc/design_notes.rst, section 1, where the runs that found
-it are listed).
+The oxide row is computed by meas/oxide.py as the largest |Vgs| and |Vgd| of
+every driver and switch device at every instant, and |Vgb| while the device
+has no channel. At slow the demodulator switch's gate-to-bulk reaches S + Vth
+as its channel ends, which only a switch bulk at S removes. The stopped offset
+sample is a simulator stop at a PH2 rise, for which the attempts so far are
+in doc/design_notes.rst, section 1.
 
 ## 3 Set-up and use
 
@@ -89,7 +94,7 @@ signoff/pending.
 | spice/ | one subcircuit a file, intac_top at the top; the chopper's own driver is intac_chopdrv |
 | rtl/, syn/ | the clock generator and its Yosys synthesis to sg13g2_stdcell |
 | benches/ | ngspice decks; benches/include holds the chain fixture |
-| meas/ | figure extraction (sine fit, offset and ripple, bandwidth fit) |
+| meas/ | figure extraction (sine fit, offset and ripple, bandwidth fit, start-up time, gate-oxide voltage) |
 | sizing/ | gm/ID sweep of the kit devices and its generated tables |
 | signoff/ | configuration, locked limits, pending list |
 | tests/ | pytest tests of meas/, with cases/ |
