@@ -63,7 +63,8 @@ def check_clock(folder, name, stop):
     return edges.check_record(record)
 
 
-def chain(folder, name="chain", span=CHAIN_WINDOW):
+def sine_gains(folder, name, span):
+    """The chain record and its gain figures over span."""
     check_clock(folder, name, span[1])
     record = load(folder / f"{name}.dat", ("vin",) + PAIRS, stop=span[1])
     window = record.window(*span)
@@ -72,11 +73,15 @@ def chain(folder, name="chain", span=CHAIN_WINDOW):
              for pair in PAIRS}
     check_polarity(gains)
     decibels = [sine.gain_db(gain) for gain in gains.values()]
-    return {
+    return record, {
         "gain_a_db": decibels[0],
         "gain_b_db": decibels[1],
         "gain_db": worst_two_sided(decibels, 37.0, 39.0),
     }
+
+
+def chain(folder):
+    return sine_gains(folder, "chain", CHAIN_WINDOW)[1]
 
 
 def powerup(folder):
@@ -85,8 +90,7 @@ def powerup(folder):
     The start-up time runs from the start of the supply ramp (t = 0) until the
     output stays within 1% of the settled sine fitted over the window.
     """
-    figures = chain(folder, "powerup", POWERUP_WINDOW)
-    record = load(folder / "powerup.dat", ("vin",) + PAIRS, stop=POWERUP_WINDOW[1])
+    record, figures = sine_gains(folder, "powerup", POWERUP_WINDOW)
     times = [sine.settling_time(record.time, record[pair], CHAIN_FREQUENCY, POWERUP_WINDOW)
              for pair in PAIRS]
     figures["startup_us"] = 1e6 * max(times)

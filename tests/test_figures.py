@@ -146,3 +146,22 @@ def test_chain_with_late_phase_fails(tmp_path):
 def test_supply_refuses_missing_edges(tmp_path):
     with pytest.raises(RecordError, match="missing"):
         figures.supply(tmp_path)
+
+
+def powerup_record(folder, tau_a, tau_b):
+    stop = figures.POWERUP_WINDOW[1]
+    synthetic.clock_record(folder / "powerup_edges.dat", stop)
+    time = synthetic.grid(stop)
+    vin = 5e-3 * np.sin(2 * np.pi * 200.0 * time)
+    synthetic.write(folder / "powerup.dat", time,
+                    {"vin": vin,
+                     "outa": 80 * vin + 0.1 * np.exp(-time / tau_a),
+                     "outb": 80 * vin + 0.1 * np.exp(-time / tau_b)})
+
+
+@pytest.mark.parametrize("taus", [(50e-6, 75e-6), (75e-6, 50e-6)])
+def test_powerup_prints_later_start_in_both_orders(tmp_path, taus):
+    powerup_record(tmp_path, *taus)
+    result = figures.powerup(tmp_path)
+    assert result["startup_us"] == pytest.approx(75.0 * np.log(0.1 / 0.004), abs=8.0)
+    assert result["gain_db"] == pytest.approx(20 * np.log10(80.0), abs=0.01)
