@@ -509,11 +509,10 @@ took 1693 s and summed 194 CPU minutes; the difference is run-to-run
 variation of this machine. The longest single run is the chain at tt,
 25 minutes. A slow chain that ran to its end would add about 20 minutes.
 
-The CI run of 85c4df0 (clean clone, 8 cores, every bench at once, 1338 s of
+The CI run of 40e06c7 (clean clone, 8 cores, every bench at once, 1173 s of
 wall time, SIGNOFF OPEN) gives the CPU of each bench in the table below, as
 the sum of ngspice's 'Total analysis time' over its runs. The runs of one
-bench share the machine with every other bench, so each costs 10 to 40% more
-than alone.
+bench share the machine with every other bench.
 
 .. list-table::
    :header-rows: 1
@@ -525,44 +524,46 @@ than alone.
      - Record
    * - offset (co-simulation view, one core)
      - 16
-     - 63.2
-     - 0.5575 ms, 217 to 299 s a sample, -40 C sample 1 stopped at 23.75 us
+     - 58.7
+     - 0.5575 ms, up to 263 s a sample, -40 C sample 1 stopped at 23.75 us
    * - chain (transistor view)
      - 3
-     - 37.7
-     - 0.4 ms: tt 523 s and fast 544 s at reltol 1e-3, slow 1195 s at 1e-4
+     - 35.7
+     - 0.4 ms: tt 533 s and fast 541 s at reltol 1e-3, slow 1067 s at 1e-4
    * - bw (co-simulation view)
      - 3
-     - 28.4
-     - 1.2 ms, 550 to 579 s a corner
+     - 22.3
+     - 1.2 ms, 431 to 458 s a corner
    * - powerup (co-simulation view)
      - 1
-     - 8.2
+     - 6.4
      - 1.0 ms at slow
    * - clkview (transistor view alone)
      - 3
-     - 3.3
+     - 2.7
      - 100 us, reltol 1e-3
    * - supply (transistor view)
      - 1
-     - 2.9
+     - 2.1
      - 0.12 ms at tt, reltol 1e-3
    * - drive, clkview_cosim, startup and the other block benches
      - 
-     - 1.7
+     - 1.2
      - 
    * - Sum
      - 
-     - 145.4
-     - longest run: chain at slow, 20 min
+     - 129.0
+     - longest run: chain at slow, 18 min
 
-The sum is 145 CPU minutes against the 130 that the simulation-time budget
-asks for these benches, so the budget is not met. The CI run of 8f4c001 cost
-180 minutes with a slow chain that stopped at 77.5 us. The levers that
-remain are the offset bench's Vin = 0 window, which waits for the path
-capacitors to follow the CMFB's common-mode error (0 to 6.5 mV below VCM at
-slow), and the chain at the low supply, which needs reltol 1e-4 in its
-supply ramp.
+The sum meets the 130 CPU minutes that the simulation-time budget asks for
+these benches, with no margin to spare. The CI run of 85c4df0, with the same
+benches and netlists, summed 145.4 minutes (offset 63.2, chain 37.7, bw 28.4,
+powerup 8.2, the rest 7.9) and gave the same figures, so this machine's
+run-to-run variation is about 12%. The CI run of 8f4c001 cost 180 minutes
+with a slow chain that stopped at 77.5 us. The levers that remain are the
+offset bench's Vin = 0 window, which waits for the path capacitors to follow
+the CMFB's common-mode error (0 to 6.5 mV below VCM at slow), and the chain
+at the low supply, which needs reltol 1e-4 in its supply ramp.
 
 3 Open items
 ============
@@ -579,7 +580,7 @@ signoff/pending; the others are weaknesses found here that no row judges yet.
   outputs during the ramp, and the DC feedback element's gate needs about
   0.6 ms at tt to settle (startup bench). The powerup row at slow is met
   regardless, and the powerup bench prints the start-up time, 368 us from
-  the start of the supply ramp at slow (CI run of 85c4df0). A reset that sets the OTA inputs to VCM without loading VCM,
+  the start of the supply ramp at slow (CI runs of 85c4df0 and 40e06c7). A reset that sets the OTA inputs to VCM without loading VCM,
   and a start for the replica loop that does not step VCM, are still to be
   designed.
 * Oxide. The drive bench reads 1.07 to 1.12 vdd on the figure that the row

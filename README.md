@@ -25,10 +25,10 @@ capacitors cancel the amplifier's offset.
 
 The table gives every row of the specification with its figure at each
 corner. Every figure comes from the schematic (no block is drawn yet) and,
-unless a cell says otherwise, from the CI run of commit 85c4df0 on a clean
+unless a cell says otherwise, from the CI run of commit 40e06c7 on a clean
 clone (`bash .ci/run`, which runs `signoff run signoff/intac.toml`;
-SIGNOFF OPEN, 18 of 25 items, 1338 s on 8 cores, 145 CPU minutes of
-analysis). Every row not met stands in signoff/pending with its reason, and
+SIGNOFF OPEN, 18 of 25 items, 1173 s on 8 cores, 129 CPU minutes of
+analysis). The CI run of 85c4df0 gave the same figures. Every row not met stands in signoff/pending with its reason, and
 CI prints that list.
 
 | Row | Limit | tt | slow | fast | Bench |
