@@ -29,10 +29,10 @@ xdp1  PH1    busp   gp1    VDDD  VSS   intac_bootdrv
 xdp2  PH2    busp   gp2    VDDD  VSS   intac_bootdrv
 xdp3  PH3    busp   gp3    VDDD  VSS   intac_bootdrv
 xdp4  PH4    busp   gp4    VDDD  VSS   intac_bootdrv
-xcp1  cp1    VSS    cap_cmim w=81.6e-6 l=81.6e-6                                                          $ 10 pF
-xcp2  OUTAP  VSS    cap_cmim w=77.4e-6 l=77.4e-6                                                          $ 9 pF, 1 pF more outside
-xcp3  cp3    VSS    cap_cmim w=81.6e-6 l=81.6e-6                                                          $ 10 pF
-xcp4  OUTAN  VSS    cap_cmim w=77.4e-6 l=77.4e-6                                                          $ 9 pF, 1 pF more outside
+xcp1  cp1    VSS    cap_cmim w=25.8e-6 l=25.8e-6 m=10                                                     $ 10 units of 1 pF
+xcp2  OUTAP  VSS    cap_cmim w=25.8e-6 l=25.8e-6 m=9                                                      $ 9 units, 1 pF more outside
+xcp3  cp3    VSS    cap_cmim w=25.8e-6 l=25.8e-6 m=10                                                     $ 10 units of 1 pF
+xcp4  OUTAN  VSS    cap_cmim w=25.8e-6 l=25.8e-6 m=9                                                      $ 9 units, 1 pF more outside
 
 * ------------------------------------------------------------------------------
 * N line paths
@@ -45,10 +45,10 @@ xdn1  PH1    busn   gn1    VDDD  VSS   intac_bootdrv
 xdn2  PH2    busn   gn2    VDDD  VSS   intac_bootdrv
 xdn3  PH3    busn   gn3    VDDD  VSS   intac_bootdrv
 xdn4  PH4    busn   gn4    VDDD  VSS   intac_bootdrv
-xcn1  cn1    VSS    cap_cmim w=81.6e-6 l=81.6e-6                                                          $ 10 pF
-xcn2  OUTBN  VSS    cap_cmim w=77.4e-6 l=77.4e-6                                                          $ 9 pF, 1 pF more outside
-xcn3  cn3    VSS    cap_cmim w=81.6e-6 l=81.6e-6                                                          $ 10 pF
-xcn4  OUTBP  VSS    cap_cmim w=77.4e-6 l=77.4e-6                                                          $ 9 pF, 1 pF more outside
+xcn1  cn1    VSS    cap_cmim w=25.8e-6 l=25.8e-6 m=10                                                     $ 10 units of 1 pF
+xcn2  OUTBN  VSS    cap_cmim w=25.8e-6 l=25.8e-6 m=9                                                      $ 9 units, 1 pF more outside
+xcn3  cn3    VSS    cap_cmim w=25.8e-6 l=25.8e-6 m=10                                                     $ 10 units of 1 pF
+xcn4  OUTBP  VSS    cap_cmim w=25.8e-6 l=25.8e-6 m=9                                                      $ 9 units, 1 pF more outside
 
 * ------------------------------------------------------------------------------
 * Wire loads
