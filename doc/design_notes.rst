@@ -402,6 +402,16 @@ fix. Figures in this table come from block or chain benches on the schematic.
      - The +1 mV step is at 437.5 us (period boundary 21; chopping periods
        start at 17.5 us, when GRSTN rises), which leaves 0.32 uV between the
        halves in that sample (development run).
+   * - The demod bench stopped at tt with 'timestep too small' at 471 us,
+       a PH3 rise, on the schematic (development run of 5b847a4).
+     - The same lost end-of-edge breakpoint of the pulse source as in the
+       transistor view.
+     - A zero-volt pulse source puts a breakpoint 0.5 ns into every phase
+       edge. With reltol 1e-3 and six tones 2 kHz apart over a 0.5 ms window
+       of a 1.1 ms record the bench reads 2.54, 1.61 and 4.28 kHz at tt, slow
+       and fast, in 97 to 99 CPU seconds a corner (development runs,
+       schematic with 1 pF capacitor units). The 1.6 ms record at reltol
+       1e-4 read 2.548 kHz at tt in 261 s.
 
 
 2 Simulation time
