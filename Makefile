@@ -12,7 +12,7 @@ KIT_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.
 CONFIGS   = $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup syn cells sim test pytest signoff gmid clean
+.PHONY: all setup syn cells sim test pytest signoff crossings gmid clean
 
 all: syn cells
 
@@ -68,6 +68,38 @@ signoff: setup syn cells
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
 
 test: pytest signoff
+
+# ------------------------------------------------------------------------------
+# Corner crossings (outside CI)
+# ------------------------------------------------------------------------------
+
+# The block benches run once at each crossing corner of benches/crossings.toml,
+# which stays outside signoff/ so that CI never runs it. A run that misses a
+# row or stops still leaves its log, and the table lists it.
+CROSSING_BENCHES = startup ota_op loops noise gainstage_tran drive clkview supply
+CROSSING_CORNERS = slow_cold fast_hot_low ss_rc_best ff_rc_worst
+CROSSING_INPUTS  = benches/crossings.toml $(wildcard spice/*.sp benches/*.sp benches/include/*.sp meas/*.py) \
+                   build/syn/intac_clkgen.sp build/cells/drive_clock.sp
+CROSSING_LOGS    = $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)_$(corner).log))
+CROSSING_JOBS   ?= 2
+
+define crossing_run
+build/crossings/$(1)_$(2).log: $$(CROSSING_INPUTS)
+	@mkdir -p $$(@D)
+	rm -rf build/crossings/$(1)_$(2)
+	signoff sim benches/crossings.toml $(1) --corner $(2) --out build/crossings/$(1)_$(2) > $$@.tmp 2>&1; \
+	  echo "signoff exit $$$$?" >> $$@.tmp
+	mv $$@.tmp $$@
+endef
+$(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(eval $(call crossing_run,$(bench),$(corner)))))
+
+crossings: setup syn cells
+	$(MAKE) -j $(CROSSING_JOBS) crossing-runs
+	@$(PYTHON) tools/crossings_table.py --benches "$(CROSSING_BENCHES)" --corners "$(CROSSING_CORNERS)" \
+	  > build/crossings/table.txt; status=$$?; cat build/crossings/table.txt; exit $$status
+
+.PHONY: crossing-runs
+crossing-runs: $(CROSSING_LOGS)
 
 gmid: setup
 	$(PYTHON) sizing/gmid_sweep.py
