@@ -575,7 +575,113 @@ offset bench's Vin = 0 window, which waits for the path capacitors to follow
 the CMFB's common-mode error (0 to 6.5 mV below VCM at slow), and the chain
 at the low supply, which needs reltol 1e-4 in its supply ramp.
 
-3 Open items
+3 Corner crossings
+==================
+
+`make crossings` runs each block's shortest bench once at four crossings of
+the specification's ranges (benches/crossings.toml, outside signoff/, so CI
+never runs it): slow and cold (ss, 1.08 V, -40 C, passives wcs), fast and hot
+at the low supply (ff, 1.08 V, 85 C, passives bcs), and passives against
+transistors (ss with res and cap bcs at 1.08 V and -40 C; ff with res and cap
+wcs at 1.32 V and 85 C). The first repeats CI's slow corner. The whole target
+costs 18.4 CPU minutes on two cores (9.4 minutes of wall time).
+
+The table gives the figures of the run of b7aa555 (schematic). Every run
+reached its end: 41 figures pass, 7 miss and 12 have no row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - slow and cold
+     - fast, hot, 1.08 V
+     - ss, passives bcs
+     - ff, passives wcs
+     - Limit
+   * - startup vcn_mv
+     - 478.6
+     - 379.2
+     - 478.6
+     - 381.0
+     - at least 250
+   * - ota_op vdsmargin_min_mv
+     - 61.4
+     - **-37.0**
+     - 61.3
+     - 71.3
+     - at least 50
+   * - loops ota_pm_deg
+     - 98.9
+     - 102.3
+     - 100.7
+     - 101.1
+     - at least 55
+   * - loops cmfb_pm_deg
+     - 78.6
+     - 83.7
+     - 80.6
+     - 79.1
+     - at least 55
+   * - noise vn_nv
+     - 21.0
+     - 27.9
+     - 20.8
+     - 27.1
+     - 40 at tt (stretch 25)
+   * - noise fhp_hz
+     - 241
+     - 325
+     - 298
+     - 315
+     - at most 450
+   * - drive vox_per_vdd
+     - **1.120**
+     - **1.083**
+     - **1.107**
+     - **1.093**
+     - at most 1
+   * - clkview edges_off
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - clkview gap_min_ns / gap_max_ns
+     - 1.94 / 2.00
+     - 1.64 / 1.67
+     - 1.92 / 1.99
+     - 1.28 / 1.30
+     - 1 to 5
+   * - supply idd_ua
+     - 95.5
+     - 110.8
+     - 93.7
+     - 117.8
+     - 180 at tt
+
+The gain stage transient (no row) has its worst droop ratio at fast, hot and
+1.08 V, 0.847 against 0.897 at tt, with the input common mode 28 mV below VCM.
+
+Misses:
+
+* OTA headroom at ff, 85 C and 1.08 V. At the +0.205 V output peak (0.746 V)
+  the PMOS cascode xm8 has 97 mV across it against a 133 mV saturation
+  voltage, while the top sources xm4 and xm6 keep about 72 mV spare. The two
+  stacked PMOS need 297 mV of the 334 mV above the peak. Both are in weak
+  inversion, where the saturation voltage does not fall much below four
+  thermal voltages (124 mV at 85 C), so no resizing or VCP shift leaves 50 mV
+  on each. The large-signal open-loop gain at that peak is still 63.5 dB
+  (71.5 dB at slow). The case is kept as the own row headroom_hot_low and
+  listed in signoff/pending.
+* Oxide at every crossing, the listed oxide row: the demodulator switch's
+  gate-to-bulk as its channel ends (cold crossings) and the driver's hold
+  device xm3 while bot dips to -97 and -134 mV just after CK falls (hot
+  crossings; passives wcs make it worse than the fast corner).
+* Noise stretch at the hot crossings (27.9 and 27.1 nV/rtHz). The row binds
+  at tt only; the gain stage's share rises from 12.3 to 16.7 nV/rtHz with
+  temperature, as the input pair's thermal noise does.
+
+4 Open items
 ============
 
 The items below that a row or part of the specification covers stand in
