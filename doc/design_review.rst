@@ -177,7 +177,7 @@ alone. Their rows follow.
      - The driver lifts G to a plain VDD first and moves its bottom plate to
        S about 1.5 ns later.
      - benches/drive.sp starts the 10 pF at 0 V and at the opposite end of
-       the swing (row oxide, still open, see the design notes, section 4).
+       the swing (row oxide, still open, see section 3).
    * - T5
      - A bus-referenced driver's boost charge lands on the read capacitor.
      - medium
