@@ -12,9 +12,9 @@ KIT_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.
 CONFIGS   = $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup syn cells sim test pytest signoff crossings gmid clean
+.PHONY: all setup syn cells layout sim test pytest signoff crossings gmid clean
 
-all: syn cells
+all: syn cells layout
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -51,16 +51,27 @@ build/cells/drive_clock.sp: $(KIT_SPICE)
 	mv $@.tmp $@
 
 # ------------------------------------------------------------------------------
+# Drawn demodulator
+# ------------------------------------------------------------------------------
+
+GDS = build/gds/intac_bootdrv.gds build/gds/intac_demod.gds
+
+layout: $(GDS)
+
+$(GDS) &: layout/intac_demod.py | setup
+	$(PYTHON) layout/intac_demod.py
+
+# ------------------------------------------------------------------------------
 # Simulation and sign-off
 # ------------------------------------------------------------------------------
 
-sim: setup syn
+sim: setup syn cells layout
 	signoff sim signoff/intac.toml chain --corner tt
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup syn cells
+signoff: setup syn cells layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config 2>&1 | tee build/signoff_$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff_$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
