@@ -77,28 +77,4 @@ xm9   G      VDD    gc     VSS   sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0
 xm10  gc     ckb    gd     VSS   sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ G pull-down, off at once when CK rises
 xm26  gd     hold   VSS    VSS   sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ G pull-down waits for the bottom-plate reset
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-xcw1  top    VSS    cparasitic c=0.2f
-xcw2  bot    VSS    cparasitic c=0.2f
-xcw3  G      VSS    cparasitic c=0.2f
-xcw4  pg     VSS    cparasitic c=0.2f
-
-* Every internal node gets its wire load, 1 fF, a few um of metal as in
-* intac_chopdrv. Without any, the nodes between stacked off devices carried
-* only junction charge and the chain stopped after a few periods. The stops
-* that remain at slow are NaNs from the kit's PSP103 model (doc/design_notes,
-* section 1), which these loads move but do not remove.
-xcw5  ckb    VSS    cparasitic c=1f
-xcw6  cks    VSS    cparasitic c=1f
-xcw7  nq     VSS    cparasitic c=1f
-xcw8  lateb  VSS    cparasitic c=1f
-xcw9  late   VSS    cparasitic c=1f
-xcw10 hold   VSS    cparasitic c=1f
-xcw11 nr     VSS    cparasitic c=1f
-xcw12 ns     VSS    cparasitic c=1f
-xcw13 gc     VSS    cparasitic c=1f
-xcw14 gd     VSS    cparasitic c=1f
-
 .ends intac_bootdrv
