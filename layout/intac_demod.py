@@ -9,6 +9,8 @@ committed) and, with --png, doc/plots/intac_demod_layout.png.
 """
 
 import argparse
+import itertools
+import math
 import os
 import sys
 import tempfile
@@ -110,9 +112,407 @@ def unlabelled(cell, name):
 # Driver cell
 # ------------------------------------------------------------------------------
 
+DRIVER_WIDTH = 29.0
+STEP         = 0.9      # right terminal to the next origin, 0.63 um between stubs
+RAIL         = 0.6      # rail height
+PITCH        = 0.42     # stub columns and channel tracks
+VIA          = 0.19
+PAD          = 0.4      # via-stack pads, above minimum metal area
+ROW_N        = 2.4      # NMOS active bottom
+TRACK_0      = 3.55     # lowest channel track
+WELL_GAP     = 1.8      # NW.b1
+RESISTOR_X   = 2.0
+RESISTOR_Y   = 1.55
+
+# name, w, l, left net, gate, right net
+NMOS_ROW = [
+    ("xm21", "0.3u", "0.13u", "VSS", "ckb",   "ckd"),
+    ("xm23", "0.3u", "0.13u", "VSS", "ckd",   "hold"),
+    ("xm16", "0.3u", "0.13u", "VSS", "ckd",   "nq"),
+    ("xm15", "0.3u", "0.13u", "nq",  "CK",    "lateb"),
+    ("xm1",  "0.3u", "0.13u", "VSS", "CK",    "ckb"),
+    ("xm13", "0.3u", "0.13u", "VSS", "ckb",   "cks"),
+    ("xm19", "0.3u", "0.13u", "VSS", "lateb", "late"),
+    ("xm22", "0.3u", "0.13u", "VSS", "late",  "hold"),
+    ("xm9",  "0.3u", "0.13u", "G",   "VDD",   "gc"),
+    ("xm10", "0.3u", "0.13u", "gc",  "ckb",   "gd"),
+    ("xm26", "0.3u", "0.13u", "gd",  "hold",  "VSS"),
+    ("xm27", "0.3u", "0.13u", "VSS", "hold",  "ns"),
+    ("xm3",  "0.3u", "0.13u", "ns",  "hold",  "bot"),
+    ("xm12", "0.3u", "0.13u", "bot", "late",  "S"),
+    ("xm6",  "0.3u", "0.13u", "bot", "CK",    "pg"),
+]
+PMOS_VDD = [
+    ("xm18", "0.3u", "0.13u", "VDD", "ckd",   "lateb"),
+    ("xm25", "0.6u", "0.13u", "VDD", "ckd",   "nr"),
+    ("xm24", "0.6u", "0.13u", "nr",  "late",  "hold"),
+    ("xm17", "0.3u", "0.13u", "VDD", "CK",    "lateb"),
+    ("xm2",  "0.3u", "0.13u", "VDD", "CK",    "ckb"),
+    ("xm14", "0.3u", "0.13u", "VDD", "ckb",   "cks"),
+    ("xm20", "0.3u", "0.13u", "VDD", "lateb", "late"),
+]
+PMOS_TOP = [
+    ("xm4",  "0.3u",  "0.13u", "VDD", "G",  "top"),
+    ("xm5",  "0.3u",  "0.13u", "top", "pg", "G"),
+    ("xm8",  "0.15u", "0.5u",  "top", "G",  "pg"),
+]
+
+# nets joined beside their row, out of the channel
+NMOS_LOCAL = {"nq", "gd", "gc", "ns"}
+PMOS_LOCAL = {"nr"}
+
+
+def box(cell, layer, x, y, width, height):
+    rect(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def span(cell, layer, x0, y0, x1, y1):
+    rect(cell, layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+
+def put(cell, device, x, y, rotation=0.0, mirror=False):
+    for polygon in device.polygons:
+        shape = polygon.copy()
+        if mirror:
+            shape.mirror((0, 0), (1, 0))
+        if rotation:
+            shape.rotate(rotation)
+        shape.translate(x, y)
+        cell.add(shape)
+
+
+def extent(device, layer):
+    boxes = [p.bounding_box() for p in device.polygons if (p.layer, p.datatype) == LAYER[layer]]
+    return (min(b[0][0] for b in boxes), min(b[0][1] for b in boxes),
+            max(b[1][0] for b in boxes), max(b[1][1] for b in boxes))
+
+
+def mos(kind, w, l, x, y, flip, cell=None):
+    """A MOS with its active bottom at y, drawn when a cell is given; flip turns its gate exit down."""
+    device = pcell(kind, w=w, l=l, ng="1")
+    metal = sorted({round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3)
+                    for p in device.polygons if (p.layer, p.datatype) == LAYER["Metal1"]})
+    _, _, active_right, top = extent(device, "Activ")
+    gate = extent(device, "GatPoly")
+    if cell is not None:
+        put(cell, device, x, y + top if flip else y, mirror=flip)
+    return {
+        "left": x + metal[0], "right": x + metal[-1], "column": x + metal[0] - PITCH,
+        "gate": (x + gate[0], x + gate[2]), "active_right": x + active_right,
+        "bottom": y, "top": y + top, "middle": y + top / 2,
+    }
+
+
+def gate_contact(cell, device, up):
+    """Poly jog from the gate to a contact one column left of the source; returns the contact y.
+
+    The gate stub then never runs beside its own drain stub, whose Miller
+    coupling kicked inverter outputs 0.13 V past VDD when the stubs were
+    neighbours.
+    """
+    sign = 1 if up else -1
+    edge = device["top"] if up else device["bottom"]
+    column = device["column"]
+    gate_x0, gate_x1 = device["gate"]
+    span(cell, "GatPoly", gate_x0, edge, gate_x1, edge + sign * 0.31)
+    span(cell, "GatPoly", column - 0.15, edge + sign * 0.18, gate_x1, edge + sign * 0.31)
+    span(cell, "GatPoly", column - 0.15, edge + sign * 0.18, column + 0.15, edge + sign * 0.48)
+    middle = edge + sign * 0.33
+    box(cell, "Cont", column, middle, 0.16, 0.16)
+    return middle
+
+
+def via_stack(cell, x, y, bottom, top):
+    metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+    vias = ["Via1", "Via2", "Via3", "Via4"]
+    first, last = metals.index(bottom), metals.index(top)
+    for index in range(first, last):
+        box(cell, vias[index], x, y, VIA, VIA)
+    for index in range(first + 1, last):
+        box(cell, metals[index], x, y, PAD, PAD)
+
+
+def plate_via(cell, x, y):
+    """Metal5 island, TopVia1 and TopMetal1 that reach a capacitor top plate."""
+    box(cell, "Metal5", x, y, 0.62, 0.62)
+    box(cell, "TopVia1", x, y, 0.42, 0.42)
+    box(cell, "TopMetal1", x, y, 1.64, 1.64)
+
+
+def tap(cell, x, y, length, p_type):
+    rect(cell, "Activ", x, y, x + length, y + 0.3)
+    if p_type:
+        rect(cell, "pSD", x - 0.03, y - 0.03, x + length + 0.03, y + 0.33)
+    count = int((length - 0.3) // 0.34) + 1
+    start = x + (length - (count * 0.34 - 0.18)) / 2
+    for index in range(count):
+        rect(cell, "Cont", start + index * 0.34, y + 0.07, start + index * 0.34 + 0.16, y + 0.23)
+
+
+def track_extent(terminals):
+    """Metal2 span of a channel net; a pin end stops at the pin, a via end gets its end cap."""
+    low = min(terminals, key=lambda t: t[0])
+    high = max(terminals, key=lambda t: t[0])
+    return (low[0] - (0 if low[1] == "pin" else 0.15),
+            high[0] + (0 if high[1] == "pin" else 0.15))
+
+
+def assign_tracks(channel):
+    """Left-edge packing of the channel nets; returns {net: track slot}.
+
+    Every other slot is left empty, because side coupling at the minimum
+    Metal2 space kicked late 0.16 V past VDD at every CK fall. The boosted
+    nets lie at the ends of the channel, where their stubs are shortest:
+    bot lowest, beside its NMOS, and pg and G highest.
+    """
+    def fits(row, low, high):
+        return all(low >= taken_high + 0.25 or high <= taken_low - 0.25 for taken_low, taken_high in row)
+
+    rows = [[track_extent(channel["bot"])], [track_extent(channel["bot"])]]
+    tracks = {"bot": 0}
+    ordinary = [net for net in channel if net not in ("bot", "pg", "G")]
+    for net in sorted(ordinary, key=lambda n: track_extent(channel[n])[0]):
+        low, high = track_extent(channel[net])
+        index = next((i for i in range(1, len(rows)) if fits(rows[i], low, high)), len(rows))
+        if index == len(rows):
+            rows.append([])
+        rows[index].append((low, high))
+        tracks[net] = index
+    tracks = order_rows(channel, tracks, len(rows))
+    slots = {net: 0 if row == 0 else 2 * row - 1 for net, row in tracks.items()}
+    slots["pg"] = 2 * len(rows) - 1
+    slots["G"] = 2 * len(rows) + 1
+    return slots
+
+
+def order_rows(channel, tracks, count):
+    """Permute the ordinary tracks for the least side coupling between switching nets.
+
+    VDD and S are quiet neighbours. A gate beside its own output weighs
+    four times, because the two move in opposite directions: CK beside ckb
+    kicked ckb 0.17 V below VSS at every CK fall.
+    """
+    quiet = {"VDD", "S"}
+    heavy = {frozenset((gate, terminal)) for row in NMOS_ROW + PMOS_VDD + PMOS_TOP
+             for gate, terminal in ((row[4], row[3]), (row[4], row[5]))}
+    content = {row: [net for net in tracks if tracks[net] == row] for row in range(1, count)}
+    bot_low, bot_high = track_extent(channel["bot"])
+
+    def coupling(row_a, row_b):
+        cost = 0.0
+        for a in content[row_a]:
+            for b in content[row_b]:
+                if a in quiet or b in quiet:
+                    continue
+                low_a, high_a = track_extent(channel[a])
+                low_b, high_b = track_extent(channel[b])
+                overlap = max(0.0, min(high_a, high_b) - max(low_a, low_b))
+                cost += overlap * (4.0 if frozenset((a, b)) in heavy else 1.0)
+        return cost
+
+    def clear_of_bot(row):
+        return all(track_extent(channel[net])[1] <= bot_low - 0.25 or track_extent(channel[net])[0] >= bot_high + 0.25
+                   for net in content[row])
+
+    pairs = {(a, b): coupling(a, b) for a in content for b in content if a != b}
+    orders = (order for order in itertools.permutations(content) if clear_of_bot(order[0]))
+    best = min(orders, key=lambda order: sum(pairs[order[i], order[i + 1]] for i in range(len(order) - 1)))
+    position = {row: index + 1 for index, row in enumerate(best)}
+    return {net: position.get(row, row) for net, row in tracks.items()}
+
+
 def draw_bootdrv():
     """intac_bootdrv; returns the cell and its ports as {name: (layer, x, y)}."""
-    raise NotImplementedError
+    cell = gdstk.Cell("intac_bootdrv")
+    width = DRIVER_WIDTH
+    channel = {}
+
+    def join(net, x, kind, y=0.0):
+        # kind: n (Metal1 stub from below), p (Metal3 stub from above), pin, stack
+        channel.setdefault(net, []).append((x, kind, y))
+
+    # Delay resistor below the NMOS row, its ckd end beside the ckd devices
+    put(cell, pcell("rhigh", w="0.5u", l="26u"), RESISTOR_X, RESISTOR_Y, rotation=-math.pi / 2)
+    head_y = RESISTOR_Y - 0.25
+    ckd_x, cks_x = RESISTOR_X - 0.28, RESISTOR_X + 26.28
+    join("cks", cks_x, "n", head_y)
+    join("ckd", ckd_x, "n", head_y)
+
+    # NMOS row
+    nmos = []
+    x = ckd_x + 0.69
+    for name, w, l, left, gate, right in NMOS_ROW:
+        device = mos("nmos", w, l, x, ROW_N, False, cell)
+        device["nets"] = (left, gate, right)
+        middle = gate_contact(cell, device, up=True)
+        join(gate, device["column"], "n", middle - 0.13)
+        for net, column in ((left, device["left"]), (right, device["right"])):
+            if net == "VSS":
+                span(cell, "Metal1", column - 0.08, RAIL - 0.01, column + 0.08, ROW_N + 0.1)
+            elif net not in NMOS_LOCAL:
+                join(net, column, "n", ROW_N)
+        nmos.append(device)
+        x = device["right"] + STEP
+
+    for first, second in zip(nmos, nmos[1:]):
+        net = first["nets"][2]
+        if net in NMOS_LOCAL and second["nets"][0] == net:
+            y = ROW_N - 0.45
+            span(cell, "Metal1", first["right"] - 0.08, y - 0.08, first["right"] + 0.08, ROW_N + 0.1)
+            span(cell, "Metal1", second["left"] - 0.08, y - 0.08, second["left"] + 0.08, ROW_N + 0.1)
+            span(cell, "Metal1", first["right"] - 0.08, y - 0.08, second["left"] + 0.08, y + 0.08)
+
+    # PMOS columns, before the row height is known
+    plan = []
+    x = 1.3
+    for row in PMOS_VDD:
+        plan.append((row, x))
+        x = mos("pmos", row[1], row[2], x, 0, True)["right"] + STEP
+    vdd_well = (1.3 - 0.31, mos("pmos", *PMOS_VDD[-1][1:3], plan[-1][1], 0, True)["active_right"] + 0.31)
+    top_well_left = vdd_well[1] + WELL_GAP
+    vdd_tie_x = (vdd_well[1] + top_well_left) / 2
+    x = top_well_left + 0.31
+    for row in PMOS_TOP:
+        plan.append((row, x))
+        x = mos("pmos", row[1], row[2], x, 0, True)["right"] + STEP
+    for (name, w, l, left, gate, right), x0 in plan:
+        device = mos("pmos", w, l, x0, 0, True)
+        join(gate, device["column"], "p")
+        for net, column in ((left, device["left"]), (right, device["right"])):
+            if net not in ("VDD", "top") and net not in PMOS_LOCAL:
+                join(net, column, "p")
+    join("VDD", vdd_tie_x, "p")
+    last = mos("pmos", *PMOS_TOP[-1][1:3], plan[-1][1], 0, True)
+
+    # G rises in Metal3 to its pin at the top edge, beside the top-well group
+    g_riser_x = last["right"] + 0.63
+    join("G", g_riser_x, "riser")
+
+    # capacitor columns
+    top_stack_x = g_riser_x + 0.6
+    boost_x = top_stack_x + 0.31 + 0.35 + 0.6           # MIM left edge
+    bot_x = boost_x + 1.6
+    delay_x = ckd_x + 0.31 + 0.35 + 0.6                  # MIM left edge
+    join("bot", bot_x, "stack")
+
+    # ports at the cell edges
+    join("CK", 0.3, "pin")
+    join("S", width - 0.3, "pin")
+
+    tracks = assign_tracks(channel)
+    track_y = {net: TRACK_0 + index * PITCH for net, index in tracks.items()}
+    row_p = max(track_y.values()) + 1.05
+    bar_y = row_p + 0.85
+    height = round(row_p + 3.2, 1)
+
+    # PMOS row
+    pmos = []
+    for (name, w, l, left, gate, right), x0 in plan:
+        device = mos("pmos", w, l, x0, row_p, True, cell)
+        device["nets"] = (left, gate, right)
+        middle = gate_contact(cell, device, up=False)
+        stacks = [(gate, device["column"], middle, -0.3)]
+        for net, column in ((left, device["left"]), (right, device["right"])):
+            if net == "VDD":
+                span(cell, "Metal1", column - 0.08, row_p + 0.1, column + 0.08, height - RAIL + 0.01)
+            elif net == "top":
+                span(cell, "Metal1", column - 0.08, row_p + 0.1, column + 0.08, bar_y)
+            elif net not in PMOS_LOCAL:
+                stacks.append((net, column, device["middle"], 0.3))
+        for net, column, y, reach in stacks:
+            # Metal1 pad lengthened for M1.d
+            span(cell, "Metal1", column - 0.105, y - 0.145 * (1 if reach > 0 else -1), column + 0.105, y + reach)
+            box(cell, "Via1", column, y, VIA, VIA)
+            box(cell, "Metal2", column, y, 0.2, 0.72)
+            box(cell, "Via2", column, y, VIA, VIA)
+            span(cell, "Metal3", column - 0.1, y + 0.145, column + 0.1, track_y[net] - 0.145)
+            box(cell, "Via2", column, track_y[net], VIA, VIA)
+        pmos.append(device)
+
+    for first, second in zip(pmos, pmos[1:]):
+        net = first["nets"][2]
+        if net in PMOS_LOCAL and second["nets"][0] == net:
+            y = max(first["top"], second["top"]) + 0.45
+            span(cell, "Metal1", first["right"] - 0.08, row_p + 0.1, first["right"] + 0.08, y + 0.08)
+            span(cell, "Metal1", second["left"] - 0.08, row_p + 0.1, second["left"] + 0.08, y + 0.08)
+            span(cell, "Metal1", first["right"] - 0.08, y - 0.08, second["left"] + 0.08, y + 0.08)
+
+    # Wells and ties
+    # pSD bridges between PMOS neighbours, whose PCells leave 0.18 um gaps (pSD.b)
+    for group in (pmos[:len(PMOS_VDD)], pmos[len(PMOS_VDD):]):
+        for first, second in zip(group, group[1:]):
+            rect(cell, "pSD", first["left"] - 0.33, row_p - 0.3, second["active_right"] + 0.18,
+                 min(first["top"], second["top"]) + 0.3)
+    rect(cell, "NWell", vdd_well[0], row_p - 0.31, vdd_well[1], height)
+    tie_right = vdd_well[1] - 0.24 - 1.0
+    for x0 in (1.3, (1.3 + tie_right) / 2, tie_right):
+        tap(cell, x0, height - 0.55, 1.0, p_type=False)
+    for x0 in (5.5, 10.0, 14.5, 19.0, 23.5, 27.0):
+        tap(cell, x0, 0.15, 1.0, p_type=True)
+
+    # top well, its tie under the bar that joins the top terminals
+    bar_left = pmos[len(PMOS_VDD)]["right"]
+    tie_left = bar_left + 0.2
+    tie_length = pmos[-1]["left"] - 0.2 - tie_left
+    tap(cell, tie_left, bar_y - 0.15, tie_length, p_type=False)
+    top_well_right = max(pmos[-1]["active_right"] + 0.31, tie_left + tie_length + 0.24)
+    rect(cell, "NWell", top_well_left, row_p - 0.31, top_well_right, bar_y + 0.15 + 0.24)
+    span(cell, "Metal1", bar_left - 0.08, bar_y - 0.15, top_stack_x + 0.3, bar_y + 0.15)
+
+    # VDD down to the channel for the cascode gate
+    rail_y = height - RAIL / 2
+    box(cell, "Via1", vdd_tie_x, rail_y, VIA, VIA)
+    box(cell, "Metal2", vdd_tie_x, rail_y, PAD, PAD)
+    box(cell, "Via2", vdd_tie_x, rail_y, VIA, VIA)
+    span(cell, "Metal3", vdd_tie_x - 0.1, rail_y + 0.145, vdd_tie_x + 0.1, track_y["VDD"] - 0.145)
+    box(cell, "Via2", vdd_tie_x, track_y["VDD"], VIA, VIA)
+
+    # Channel
+    for net, terminals in channel.items():
+        y = track_y[net]
+        low, high = track_extent(terminals)
+        rect(cell, "Metal2", low, y - 0.1, high, y + 0.1)
+        for x0, kind, y0 in terminals:
+            if kind == "n":
+                span(cell, "Metal1", x0 - 0.08, y0, x0 + 0.08, y + 0.145)
+                box(cell, "Metal1", x0, y, 0.21, 0.29)
+                box(cell, "Via1", x0, y, VIA, VIA)
+
+    # Boost capacitor, top plate to the bar, bottom plate to the bot track
+    boost_y = bar_y - 1.6
+    put(cell, pcell("cmim", w="3.2u", l="3.2u"), boost_x, boost_y)
+    via_stack(cell, top_stack_x, bar_y, "Metal1", "Metal5")
+    plate_via(cell, top_stack_x, bar_y)
+    rect(cell, "TopMetal1", top_stack_x - 0.82, bar_y - 0.82, boost_x + 1.6, bar_y + 0.82)
+    via_stack(cell, bot_x, track_y["bot"], "Metal2", "Metal5")
+    span(cell, "Metal5", bot_x - 0.31, track_y["bot"] - 0.31, bot_x + 0.31, boost_y - 0.6)
+
+    # Delay capacitor, top plate to the ckd head, bottom plate to the VSS rail
+    delay_stack_y = 2.6
+    delay_y = delay_stack_y - 1.5
+    put(cell, pcell("cmim", w="3u", l="3u"), delay_x, delay_y)
+    box(cell, "Metal1", ckd_x, delay_stack_y, 0.21, 0.29)
+    via_stack(cell, ckd_x, delay_stack_y, "Metal1", "Metal5")
+    plate_via(cell, ckd_x, delay_stack_y)
+    rect(cell, "TopMetal1", ckd_x - 0.82, delay_stack_y - 0.82, delay_x + 1.5, delay_stack_y + 0.82)
+    ground_x = delay_x + 0.5
+    via_stack(cell, ground_x, RAIL / 2, "Metal1", "Metal5")
+    span(cell, "Metal5", ground_x - 0.31, 0.05, ground_x + 0.31, delay_y - 0.6 + 0.1)
+
+    # Rails and ports
+    pin(cell, "Metal1", "VSS", 0, 0, width, RAIL)
+    pin(cell, "Metal1", "VDD", 0, height - RAIL, width, height)
+    ports = {"VSS": ("Metal1", width / 2, RAIL / 2), "VDD": ("Metal1", width / 2, height - RAIL / 2)}
+    for name, x0, x1 in (("CK", 0.3, 0.8), ("S", width - 0.8, width - 0.3)):
+        y = track_y[name]
+        pin(cell, "Metal2", name, x0, y - 0.1, x1, y + 0.1)
+        ports[name] = ("Metal2", round((x0 + x1) / 2, 3), round(y, 3))
+    box(cell, "Via2", g_riser_x, track_y["G"], VIA, VIA)
+    span(cell, "Metal3", g_riser_x - 0.1, track_y["G"] - 0.145, g_riser_x + 0.1, rail_y + 0.145)
+    box(cell, "Via2", g_riser_x, rail_y, VIA, VIA)
+    pin(cell, "Metal2", "G", g_riser_x - 0.25, rail_y - 0.25, g_riser_x + 0.25, rail_y + 0.25)
+    ports["G"] = ("Metal2", round(g_riser_x, 3), round(rail_y, 3))
+    return cell, ports
 
 
 # ------------------------------------------------------------------------------
