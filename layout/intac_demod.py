@@ -113,6 +113,7 @@ def unlabelled(cell, name):
 # ------------------------------------------------------------------------------
 
 DRIVER_WIDTH = 29.0
+BOOST        = 6.0      # boost capacitor side, over the right-hand devices
 STEP         = 0.9      # right terminal to the next origin, 0.63 um between stubs
 RAIL         = 0.6      # rail height
 PITCH        = 0.42     # stub columns and channel tracks
@@ -479,8 +480,8 @@ def draw_bootdrv():
                 box(cell, "Via1", x0, y, VIA, VIA)
 
     # Boost capacitor, top plate to the bar, bottom plate to the bot track
-    boost_y = bar_y - 1.6
-    put(cell, pcell("cmim", w="3.2u", l="3.2u"), boost_x, boost_y)
+    boost_y = bar_y + 1.6 - BOOST
+    put(cell, pcell("cmim", w=f"{BOOST}u", l=f"{BOOST}u"), boost_x, boost_y)
     via_stack(cell, top_stack_x, bar_y, "Metal1", "Metal5")
     plate_via(cell, top_stack_x, bar_y)
     rect(cell, "TopMetal1", top_stack_x - 0.82, bar_y - 0.82, boost_x + 1.6, bar_y + 0.82)

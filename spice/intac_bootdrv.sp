@@ -5,7 +5,7 @@
 * wboost is the side of the square boost capacitor, wbot the width of the
 * bottom-plate devices and wpass that of the pass device to G. The defaults
 * suit one small demodulator switch, and the chopper passes larger values.
-.subckt intac_bootdrv CK S G VDD VSS wboost=3.2u wbot=0.3u wpass=0.3u
+.subckt intac_bootdrv CK S G VDD VSS wboost=6u wbot=0.3u wpass=0.3u
 
 * ------------------------------------------------------------------------------
 * Sequence
@@ -50,7 +50,7 @@ xm25  nr     ckd    VDD    VDD   sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0
 * ------------------------------------------------------------------------------
 * Boost capacitor and bottom plate
 * ------------------------------------------------------------------------------
-xcb   top    bot    cap_cmim w={wboost} l={wboost}                                                      $ about five times the load on G
+xcb   top    bot    cap_cmim w={wboost} l={wboost}                                                      $ 54 fF, five times the drawn wiring on G, top and pg
 * Strong, because it also feeds most of G's charge during the plain step. A
 * long or stacked device let top sag and cost 20 to 100% of Ron at slow.
 xm4   top    G      VDD    top   sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ recharges top to VDD while G is low; well at top
