@@ -412,6 +412,42 @@ fix. Figures in this table come from block or chain benches on the schematic.
        and fast, in 97 to 99 CPU seconds a corner (development runs,
        schematic with 1 pF capacitor units). The 1.6 ms record at reltol
        1e-4 read 2.548 kHz at tt in 261 s.
+   * - LVS of the drawn driver refused its estimated wire loads.
+     - cparasitic is an ideal element, which no layout can match.
+     - The fourteen wire loads of intac_bootdrv and the two bus loads of
+       intac_demod are gone; the extraction carries the wiring instead.
+   * - The PMOS row of the drawn driver failed pSD.b (0.18 um gaps).
+     - The PMOS PCells at the row pitch leave narrow pSD gaps.
+     - A pSD bridge joins each pair of neighbours at the lower of their two
+       heights.
+   * - Metal1 pads under the PMOS Via1 stacks failed M1.d.
+     - 0.21 by 0.29 um is under the 0.09 um2 minimum area.
+     - The pads are 0.45 um long, away from the active area.
+   * - ckd carried 12 fF, 3.8 fF of it to CK, in the first drawn driver.
+     - ckd ran 23 um from the delay resistor's far end.
+     - The resistor is turned so its ckd end sits beside the ckd devices
+       and the delay capacitor (5.2 fF on ckd, 0.15 fF to CK).
+   * - The drawn switch read 23 kohm at tt with G on a side pin.
+     - The Metal2 run to the side put 7.6 fF on G, 3.2 fF of it beside cks.
+     - G rises in Metal3 to a pin at the top edge, and bot, pg and G have
+       their own tracks with an empty track on each side (3.6 fF on G).
+   * - The drawn driver's oxide figure reached 1.14 vdd at tt.
+     - Gate stubs beside their own drain stubs and neighbouring switching
+       tracks (CK beside ckb, ckb beside late) kicked ckb 0.17 V below VSS
+       and late 0.16 V above VDD at each CK fall.
+     - Gate contacts on the source side, an empty track between channel
+       tracks, and tracks ordered for least coupling: 1.090 at tt.
+   * - With its 3.2 um boost capacitor the extracted driver's switch read
+       11.5 kohm at tt and 130 kohm at slow at the high end of S (drive
+       bench, extracted driver).
+     - The drawn wiring on G, top and pg (3.6, 2.3 and 3.1 fF) divides the
+       15 fF boost, so G ends 0.25 V lower than on the schematic.
+     - The boost capacitor is 6 um square (54 fF) over the driver's
+       right-hand devices, in the same cell outline: 3.0, 8.0 and 2.8 kohm
+       at tt, slow and fast. The charge drawn from S per firing rose to 8.4,
+       6.8 and 13.5 fC (paths differing by 3.3, 2.6 and 4.2 fC), and the
+       oxide figure at tt to 1.112 vdd (xm8 and xm4 at turn-on), against
+       1.124 at slow, where the switch's gate-to-bulk still sets it.
 
 
 2 Simulation time
