@@ -9,6 +9,7 @@ committed) and, with --png, doc/plots/intac_demod_layout.png.
 """
 
 import argparse
+import math
 import os
 import sys
 import tempfile
@@ -50,6 +51,8 @@ LAYER = {
     "TopVia1":   (125, 0),
     "TopMetal1": (126, 0),
     "Vmim":      (129, 0),
+    "TopVia2":   (133, 0),
+    "TopMetal2": (134, 0),
 }
 PIN_DATATYPE  = 2
 TEXT_DATATYPE = 25
@@ -112,16 +115,365 @@ def unlabelled(cell, name):
 
 def draw_bootdrv():
     """intac_bootdrv; returns the cell and its ports as {name: (layer, x, y)}."""
-    raise NotImplementedError
+    cell = gdstk.Cell("intac_bootdrv")
+    width, height = 32.0, 16.0
+    cell.add(gdstk.rectangle((0, 0), (width, height), layer=189, datatype=0))
+    pin(cell, "Metal1", "VSS", 0, 0, width, 0.8)
+    pin(cell, "Metal1", "VDD", 0, height - 0.8, width, height)
+    ports = {"VSS": ("Metal1", width / 2, 0.4), "VDD": ("Metal1", width / 2, height - 0.4)}
+    for name, x, y in (("CK", 8.0, 1.6), ("G", 16.0, 14.4), ("S", 24.0, 14.4)):
+        pin(cell, "Metal2", name, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+        ports[name] = ("Metal2", x, y)
+    return cell, ports
 
 
 # ------------------------------------------------------------------------------
 # Demodulator
 # ------------------------------------------------------------------------------
 
+# Capacitor array, upper-left quadrant of the 8 x 10 active units, outer corner
+# first. Each entry also fixes three more units: its mirror across the vertical
+# centre line carries the other line's net of the same path, and the point
+# reflection carries the same net. The inner corner entry is the centre quad,
+# which holds one unit each of P2, N2, N4 and P4.
+QUADRANT = [
+    ["D",  "P3", "P1", "N4", "P2"],
+    ["P4", "N3", "N2", "N1", "N3"],
+    ["P2", "N4", "N1", "P1", "N4"],
+    ["N1", "N3", "N2", "N3", "*"],
+]
+CENTRE = {(3, 4): "P2", (3, 5): "N2", (4, 4): "N4", (4, 5): "P4"}
+
+PATH_NET = {
+    "P1": "cp1", "P2": "OUTAP", "P3": "cp3", "P4": "OUTAN",
+    "N1": "cn1", "N2": "OUTBN", "N3": "cn3", "N4": "OUTBP",
+}
+PATHS = ["P1", "N1", "P2", "N2", "P3", "N3", "P4", "N4"]
+
+UNIT   = 27.0      # cap_cmim pitch, Metal5 tiles abut
+ROWS   = 10        # with the dummy ring
+COLS   = 12
+SLOT   = 4.5       # TopMetal2 strap pitch over a row
+TRUNK  = 4.0       # TopMetal1 trunk pitch beside the array
+RUN    = 4.0       # TopMetal2 run pitch under the array
+RPITCH = 2.0       # rhigh segment pitch
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+VIAS   = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4",
+          "Metal5": "TopVia1", "TopMetal1": "TopVia2"}
+# cut size, cut space, lower and upper metal pad sides
+CUT    = {"Via1": (0.19, 0.22, 0.40, 0.40), "Via2": (0.19, 0.22, 0.40, 0.40),
+          "Via3": (0.19, 0.22, 0.40, 0.40), "Via4": (0.19, 0.22, 0.40, 0.62),
+          "TopVia1": (0.42, 0.42, 0.62, 1.64), "TopVia2": (0.90, 1.06, 2.00, 2.00)}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(cell, layer, cx, cy, width, height):
+    rect(cell, layer, snap(cx - width / 2), snap(cy - height / 2), snap(cx + width / 2), snap(cy + height / 2))
+
+
+def wire(cell, layer, x0, y0, x1, y1, width):
+    """Straight horizontal or vertical wire between two centre points."""
+    half = width / 2
+    rect(cell, layer, snap(min(x0, x1) - half), snap(min(y0, y1) - half),
+         snap(max(x0, x1) + half), snap(max(y0, y1) + half))
+
+
+def stack(cell, lower, upper, cx, cy):
+    """Single-cut vias with their pads from metal lower up to metal upper."""
+    for metal in METALS[METALS.index(lower):METALS.index(upper)]:
+        via = VIAS[metal]
+        size, _, below, above = CUT[via]
+        box(cell, metal, cx, cy, below, below)
+        box(cell, via, cx, cy, size, size)
+        box(cell, METALS[METALS.index(metal) + 1], cx, cy, above, above)
+
+
+_devices = {}
+
+
+def device(name, **params):
+    """A kit PCell without its labels, one copy per parameter set."""
+    key = (name, tuple(sorted(params.items())))
+    if key not in _devices:
+        _devices[key] = unlabelled(pcell(name, **params), f"{name}_{len(_devices)}_dev")
+    return _devices[key]
+
+
+def place(cell, part, x, y, rotation=0, mirror=False):
+    cell.add(gdstk.Reference(part, (snap(x), snap(y)), rotation=rotation, x_reflection=mirror))
+
+
+def unit_map():
+    """Array of net names by (row, column), row 0 at the bottom, with D for dummies."""
+    grid = [["D"] * COLS for _ in range(ROWS)]
+    flip = {"P": "N", "N": "P"}
+    for r, line in enumerate(QUADRANT):
+        for c, entry in enumerate(line):
+            if entry in ("D", "*"):
+                continue
+            other = flip[entry[0]] + entry[1]
+            top, bottom, left, right = 8 - r, 1 + r, 1 + c, 10 - c
+            grid[top][left] = entry
+            grid[top][right] = other
+            grid[bottom][left] = other
+            grid[bottom][right] = entry
+    for (r, c), entry in CENTRE.items():
+        grid[8 - r][1 + c] = entry
+    return grid
+
+
+def centroids(grid):
+    """Offset of each path's centroid from the array centre, in um."""
+    result = {}
+    for name in PATHS:
+        cells = [(c, r) for r in range(ROWS) for c in range(COLS) if grid[r][c] == name]
+        x = sum(c for c, _ in cells) / len(cells) - (COLS - 1) / 2
+        y = sum(r for _, r in cells) / len(cells) - (ROWS - 1) / 2
+        result[name] = (len(cells), x * UNIT, y * UNIT)
+    return result
+
+
+def draw_caps(top, x0, y0, runs):
+    """Path capacitor array with its straps, trunks and the runs below it."""
+    grid = unit_map()
+    unit = device("cmim", w="25.8u", l="25.8u")
+    width, height = COLS * UNIT, ROWS * UNIT
+
+    # units and Metal5 plane
+    for r in range(ROWS):
+        for c in range(COLS):
+            place(top, unit, x0 + c * UNIT + 0.6, y0 + r * UNIT + 0.6)
+    rect(top, "Metal5", x0 - 5.0, y0, x0 + width + 5.0, y0 + height)
+
+    # trunk order outward from the array
+    left = ["VSS"] + [PATH_NET[name] for name in PATHS]
+    right = ["VSS"] + [PATH_NET[("N" if name[0] == "P" else "P") + name[1]] for name in PATHS]
+    trunk_x = {}
+    for side, order in (("left", left), ("right", right)):
+        for index, net in enumerate(order):
+            offset = 3.0 + TRUNK * index
+            trunk_x[side, net] = x0 - offset if side == "left" else x0 + width + offset
+
+    # TopMetal2 straps over each half row, VSS in the lowest slot
+    for r in range(ROWS):
+        cy = y0 + r * UNIT + 13.5
+        if r in (0, ROWS - 1):
+            wire(top, "TopMetal2", trunk_x["left", "VSS"], cy, trunk_x["right", "VSS"], cy, 2.0)
+            for c in range(COLS):
+                for dx in (-1.0, 1.0):
+                    box(top, "TopVia2", x0 + c * UNIT + 13.5 + dx, cy, 0.9, 0.9)
+            for side in ("left", "right"):
+                box(top, "TopVia2", trunk_x[side, "VSS"], cy, 0.9, 0.9)
+            continue
+        for side, columns in (("left", range(0, COLS // 2)), ("right", range(COLS - 1, COLS // 2 - 1, -1))):
+            nets = ["VSS"]
+            for c in columns:
+                net = "VSS" if grid[r][c] == "D" else PATH_NET[grid[r][c]]
+                if net not in nets:
+                    nets.append(net)
+            for slot, net in enumerate(nets):
+                sy = cy + (slot - 2) * SLOT
+                inner = [c for c in columns if ("VSS" if grid[r][c] == "D" else PATH_NET[grid[r][c]]) == net]
+                ux = [x0 + c * UNIT + 13.5 for c in inner]
+                end = max(ux) + 2.0 if side == "left" else min(ux) - 2.0
+                start = trunk_x[side, net]
+                wire(top, "TopMetal2", start + (-1.0 if side == "left" else 1.0), sy, end, sy, 2.0)
+                for x in ux:
+                    for dx in (-1.0, 1.0):
+                        box(top, "TopVia2", x + dx, sy, 0.9, 0.9)
+                box(top, "TopVia2", start, sy, 0.9, 0.9)
+
+    # TopMetal1 trunks, VSS dropped onto the plane
+    for side, order in (("left", left), ("right", right)):
+        for net in order:
+            x = trunk_x[side, net]
+            bottom = y0 + 2.0 if net == "VSS" else runs[net]
+            wire(top, "TopMetal1", x, bottom, x, y0 + height - 2.0, 2.0)
+            if net == "VSS":
+                for step in range(1, int(height // 10)):
+                    box(top, "TopVia1", x, y0 + step * 10.0, 0.42, 0.42)
+            else:
+                box(top, "TopVia2", x, runs[net], 0.9, 0.9)
+
+    # TopMetal2 runs under the array, left trunk to right trunk
+    for net, y in runs.items():
+        wire(top, "TopMetal2", trunk_x["left", net] - 1.0, y, trunk_x["right", net] + 1.0, y, 2.0)
+
+
+def draw_resistors(top, x0, y0):
+    """Eight rhigh segments, P and N interleaved; returns the end points by net."""
+    segment = device("rhigh", w="0.5u", l="78u")
+    order = ["P1", "N1", "P2", "N2", "P3", "N3", "P4", "N4"]
+    ends = {}
+    for index, name in enumerate(order):
+        x = x0 + index * RPITCH
+        place(top, segment, x, y0)
+        ends[name] = (x + 0.25, y0 - 0.28, y0 + 78.28)
+
+    # series links, P on the inner track and N on the outer
+    for line, depth in (("P", 1.0), ("N", 2.0)):
+        for first, second, side in ((1, 2, "top"), (2, 3, "bottom"), (3, 4, "top")):
+            xa, lo, hi = ends[f"{line}{first}"]
+            xb, _, _ = ends[f"{line}{second}"]
+            y = hi + depth if side == "top" else lo - depth
+            edge = hi if side == "top" else lo
+            for x in (xa, xb):
+                wire(top, "Metal1", x, edge, x, y, 0.3)
+                stack(top, "Metal1", "Metal2", x, y)
+            wire(top, "Metal2", xa, y, xb, y, 0.3)
+    return ends
+
+
+def draw_switch(top, gate_x, y):
+    """One sg13_lv_nmos switch, gate contact below; returns gate, source and drain via points."""
+    switch = device("nmos", w="0.5u", l="0.13u")
+    x = gate_x - 0.405
+    place(top, switch, x, y)
+
+    # gate
+    rect(top, "GatPoly", snap(gate_x - 0.065), snap(y - 0.55), snap(gate_x + 0.065), snap(y - 0.15))
+    box(top, "GatPoly", gate_x, y - 0.72, 0.34, 0.34)
+    box(top, "Cont", gate_x, y - 0.72, 0.16, 0.16)
+    rect(top, "Metal1", snap(gate_x - 0.2), snap(y - 1.5), snap(gate_x + 0.2), snap(y - 0.5))
+    gate = (gate_x, y - 1.3)
+    stack(top, "Metal1", "Metal2", *gate)
+
+    # source to the left, drain to the right
+    rect(top, "Metal1", x + 0.07, y, x + 0.23, y + 1.3)
+    rect(top, "Metal1", x - 1.3, y + 0.9, x + 0.23, y + 1.3)
+    rect(top, "Metal1", x + 0.58, y, x + 0.74, y + 1.3)
+    rect(top, "Metal1", x + 0.58, y + 0.9, x + 2.1, y + 1.3)
+    source = (snap(x - 1.0), y + 1.1)
+    drain = (snap(x + 1.8), y + 1.1)
+    stack(top, "Metal1", "Metal2", *source)
+    stack(top, "Metal1", "Metal2", *drain)
+    return gate, source, drain
+
+
 def draw_demod(bootdrv, ports):
     """intac_demod around eight unlabelled copies of the driver cell."""
-    raise NotImplementedError
+    top = gdstk.Cell("intac_demod")
+    driver = unlabelled(bootdrv, "intac_bootdrv")
+    (bx0, by0), (bx1, by1) = bootdrv.bounding_box()
+    drv_w, drv_h = bx1 - bx0, by1 - by0
+
+    # driver row orientation, G toward the switches
+    flip = ports["G"][2] < drv_h / 2
+
+    def port(name, base_x, base_y):
+        _, px, py = ports[name]
+        return base_x + px, base_y + (drv_h - py if flip else py)
+
+    # floor plan
+    res_x0 = 30.0
+    array_x0 = res_x0 + 56.0
+    row_x0 = array_x0 + (COLS * UNIT - 8 * drv_w) / 2
+    row_y0 = 8.0
+    row_x1, row_top = row_x0 + 8 * drv_w, row_y0 + drv_h
+    switch_y = row_top + 3.0
+    tap_y = switch_y + 2.2
+    bus_y = {"busp": switch_y + 3.8, "busn": switch_y + 4.8}
+    stack_y = switch_y + 7.0
+    runs = {PATH_NET[name]: stack_y + 4.0 + RUN * index for index, name in enumerate(PATHS)}
+    array_y0 = max(runs.values()) + 4.0
+    res_y0 = bus_y["busn"] + 3.5
+    tie_x = row_x0 - 2.5
+
+    # drivers, P and N of a path side by side
+    bases = []
+    for index, name in enumerate(PATHS):
+        bx = row_x0 + index * drv_w - bx0
+        by = row_y0 - by0
+        if flip:
+            place(top, driver, bx, by + drv_h + 2 * by0, mirror=True)
+        else:
+            place(top, driver, bx, by)
+        bases.append((name, bx, by))
+
+    # supply rails
+    _, _, vss_y = ports["VSS"]
+    _, _, vdd_y = ports["VDD"]
+    vss_y = row_y0 + (drv_h - vss_y if flip else vss_y)
+    vdd_y = row_y0 + (drv_h - vdd_y if flip else vdd_y)
+    wire(top, "Metal1", tie_x, vss_y, row_x0, vss_y, 0.8)
+    wire(top, "Metal1", row_x1, vdd_y, row_x1 + 6.0, vdd_y, 0.8)
+    pin(top, "Metal1", "VDDD", row_x1 + 3.0, vdd_y - 0.4, row_x1 + 6.0, vdd_y + 0.4)
+    pin(top, "Metal1", "VSS", tie_x - 0.4, vss_y - 3.0, tie_x + 0.4, vss_y - 0.4)
+    wire(top, "Metal1", tie_x, vss_y - 3.0, tie_x, tap_y, 0.8)
+
+    # substrate ties along the switch row and both sides of the resistors
+    row_tap = device("ptap1", w="0.5u", l=f"{snap(row_x1 - tie_x):.3f}u")
+    place(top, row_tap, row_x1 + 0.5, tap_y - 0.25, rotation=math.pi / 2)
+    wire(top, "Metal1", tie_x, tap_y, row_x1 + 0.5, tap_y, 0.4)
+    column_tap = device("ptap1", w="0.5u", l="80u")
+    for x in (res_x0 - 3.0, res_x0 + 7 * RPITCH + 3.0):
+        place(top, column_tap, x, res_y0 - 1.0)
+        wire(top, "Metal1", x + 0.25, vss_y - 1.0, x + 0.25, res_y0 + 79.0, 0.4)
+    wire(top, "Metal1", res_x0 - 2.75, vss_y - 1.0, tie_x, vss_y - 1.0, 0.4)
+
+    # Metal5 plane to the VSS rail
+    wire(top, "Metal5", tie_x, vss_y, tie_x, array_y0 + 2.0, 2.0)
+    for y in (vss_y - 1.0, tap_y):
+        stack(top, "Metal1", "Metal5", tie_x, y)
+
+    # switches, buses and phases
+    for name, bx, by in bases:
+        gx, gy = port("G", bx, by)
+        gate, source, drain = draw_switch(top, gx, switch_y)
+        wire(top, "Metal2", gx, gy, gx, gate[1], 0.3)
+
+        bus = "busp" if name[0] == "P" else "busn"
+        wire(top, "Metal2", source[0], source[1], source[0], bus_y[bus], 0.3)
+        stack(top, "Metal2", "Metal3", source[0], bus_y[bus])
+        sx, sy = port("S", bx, by)
+        if sy > row_y0 + drv_h / 2:
+            wire(top, "Metal2", sx, sy, sx, bus_y[bus], 0.3)
+            stack(top, "Metal2", "Metal3", sx, bus_y[bus])
+        else:
+            raise SystemExit("intac_demod.py: S port on the far side of the driver row")
+
+        net = PATH_NET[name]
+        wire(top, "Metal2", drain[0], drain[1], drain[0], stack_y, 0.3)
+        stack(top, "Metal2", "TopMetal1", drain[0], stack_y)
+        wire(top, "TopMetal1", drain[0], stack_y, drain[0], runs[net], 2.0)
+        box(top, "TopVia2", drain[0], runs[net], 0.9, 0.9)
+        if not net.startswith("c"):
+            pin(top, "TopMetal1", net, snap(drain[0] - 0.82), snap(stack_y + 1.0), snap(drain[0] + 0.82), snap(stack_y + 3.0))
+
+    # line resistors into the buses
+    ends = draw_resistors(top, res_x0, res_y0)
+    for bus, name in (("busp", "P4"), ("busn", "N4")):
+        x, lo, _ = ends[name]
+        wire(top, "Metal1", x, lo, x, bus_y[bus], 0.3)
+        stack(top, "Metal1", "Metal3", x, bus_y[bus])
+        wire(top, "Metal3", x, bus_y[bus], row_x1, bus_y[bus], 0.4)
+    for port_name, name in (("INP", "P1"), ("INN", "N1")):
+        x, lo, _ = ends[name]
+        wire(top, "Metal1", x, lo, x, lo - 5.0, 0.3)
+        pin(top, "Metal1", port_name, snap(x - 0.15), snap(lo - 5.0), snap(x + 0.15), snap(lo - 4.0))
+
+    # phases, one M3 track below the row, shared by the pair of a path
+    ck_y = row_y0 - 2.0
+    for k in range(4):
+        pair = bases[2 * k:2 * k + 2]
+        xs = []
+        for _, bx, by in pair:
+            cx, cy = port("CK", bx, by)
+            if cy > row_y0 + drv_h / 2:
+                raise SystemExit("intac_demod.py: CK port on the switch side of the driver row")
+            wire(top, "Metal2", cx, cy, cx, ck_y, 0.3)
+            stack(top, "Metal2", "Metal3", cx, ck_y)
+            xs.append(cx)
+        wire(top, "Metal3", xs[0], ck_y, xs[1], ck_y, 0.4)
+        mid = (xs[0] + xs[1]) / 2
+        pin(top, "Metal3", f"PH{k + 1}", snap(mid - 1.0), snap(ck_y - 0.2), snap(mid + 1.0), snap(ck_y + 0.2))
+
+    draw_caps(top, array_x0, array_y0, runs)
+    return top
 
 
 # ------------------------------------------------------------------------------
@@ -135,6 +487,22 @@ def write(cell, path):
     library.write_gds(str(path))
 
 
+def render(gds, png, width=800):
+    """Plot of the top cell with the kit's layer colours."""
+    import klayout.lay as klay
+    view = klay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(KIT / "tech" / "sg13g2.lyp"))
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    box = view.cellview(0).cell.dbbox().enlarged(5.0, 5.0)
+    height = int(width * box.height() / box.width())
+    png.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image_with_options(str(png), width, height, 0, 0, 0, box, False)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
@@ -146,6 +514,8 @@ def main():
     write(bootdrv, out / "intac_bootdrv.gds")
     demod = draw_demod(bootdrv, ports)
     write(demod, out / "intac_demod.gds")
+    if args.png:
+        render(out / "intac_demod.gds", ROOT / "doc" / "plots" / "intac_demod_layout.png")
 
 
 if __name__ == "__main__":

@@ -50,10 +50,4 @@ xcn2  OUTBN  VSS    cap_cmim w=25.8e-6 l=25.8e-6 m=9                            
 xcn3  cn3    VSS    cap_cmim w=25.8e-6 l=25.8e-6 m=10                                                     $ 10 units of 1 pF
 xcn4  OUTBP  VSS    cap_cmim w=25.8e-6 l=25.8e-6 m=9                                                      $ 9 units, 1 pF more outside
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-xcw1  busp   VSS    cparasitic c=20f
-xcw2  busn   VSS    cparasitic c=20f
-
 .ends intac_demod
