@@ -377,6 +377,7 @@ def draw_demod(bootdrv, ports):
     switch_y = row_top + 3.0
     tap_y = switch_y + 2.2
     bus_y = {"busp": switch_y + 3.8, "busn": switch_y + 4.8}
+    far_bus_y = {"busp": row_y0 - 3.0, "busn": row_y0 - 4.0}
     stack_y = switch_y + 7.0
     runs = {PATH_NET[name]: stack_y + 4.0 + RUN * index for index, name in enumerate(PATHS)}
     array_y0 = max(runs.values()) + 4.0
@@ -430,11 +431,9 @@ def draw_demod(bootdrv, ports):
         wire(top, "Metal2", source[0], source[1], source[0], bus_y[bus], 0.3)
         stack(top, "Metal2", "Metal3", source[0], bus_y[bus])
         sx, sy = port("S", bx, by)
-        if sy > row_y0 + drv_h / 2:
-            wire(top, "Metal2", sx, sy, sx, bus_y[bus], 0.3)
-            stack(top, "Metal2", "Metal3", sx, bus_y[bus])
-        else:
-            raise SystemExit("intac_demod.py: S port on the far side of the driver row")
+        far = far_bus_y[bus] if sy < row_y0 + drv_h / 2 else bus_y[bus]
+        wire(top, "Metal2", sx, sy, sx, far, 0.3)
+        stack(top, "Metal2", "Metal3", sx, far)
 
         net = PATH_NET[name]
         wire(top, "Metal2", drain[0], drain[1], drain[0], stack_y, 0.3)
@@ -450,21 +449,27 @@ def draw_demod(bootdrv, ports):
         x, lo, _ = ends[name]
         wire(top, "Metal1", x, lo, x, bus_y[bus], 0.3)
         stack(top, "Metal1", "Metal3", x, bus_y[bus])
-        wire(top, "Metal3", x, bus_y[bus], row_x1, bus_y[bus], 0.4)
+        wire(top, "Metal3", x, bus_y[bus], row_x1 + 3.0, bus_y[bus], 0.4)
+
+    # S ports below the row join the buses past the row end
+    if any(port("S", bx, by)[1] < row_y0 + drv_h / 2 for _, bx, by in bases):
+        for bus, x in (("busp", row_x1 + 2.0), ("busn", row_x1 + 3.0)):
+            wire(top, "Metal3", row_x0, far_bus_y[bus], x, far_bus_y[bus], 0.4)
+            stack(top, "Metal2", "Metal3", x, far_bus_y[bus])
+            stack(top, "Metal2", "Metal3", x, bus_y[bus])
+            wire(top, "Metal2", x, far_bus_y[bus], x, bus_y[bus], 0.3)
     for port_name, name in (("INP", "P1"), ("INN", "N1")):
         x, lo, _ = ends[name]
         wire(top, "Metal1", x, lo, x, lo - 5.0, 0.3)
         pin(top, "Metal1", port_name, snap(x - 0.15), snap(lo - 5.0), snap(x + 0.15), snap(lo - 4.0))
 
-    # phases, one M3 track below the row, shared by the pair of a path
-    ck_y = row_y0 - 2.0
+    # phases, one M3 track shared by the pair of a path
     for k in range(4):
         pair = bases[2 * k:2 * k + 2]
         xs = []
         for _, bx, by in pair:
             cx, cy = port("CK", bx, by)
-            if cy > row_y0 + drv_h / 2:
-                raise SystemExit("intac_demod.py: CK port on the switch side of the driver row")
+            ck_y = row_top + 1.0 if cy > row_y0 + drv_h / 2 else row_y0 - 2.0
             wire(top, "Metal2", cx, cy, cx, ck_y, 0.3)
             stack(top, "Metal2", "Metal3", cx, ck_y)
             xs.append(cx)
