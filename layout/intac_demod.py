@@ -237,8 +237,8 @@ def centroids(grid):
     return result
 
 
-def draw_caps(top, x0, y0, runs):
-    """Path capacitor array with its straps, trunks and the runs below it."""
+def draw_caps(top, x0, y0, runs, shields):
+    """Path capacitor array with its straps, trunks, and the runs and shields below it."""
     grid = unit_map()
     unit = device("cmim", w="25.8u", l="25.8u")
     width, height = COLS * UNIT, ROWS * UNIT
@@ -291,17 +291,21 @@ def draw_caps(top, x0, y0, runs):
     for side, order in (("left", left), ("right", right)):
         for net in order:
             x = trunk_x[side, net]
-            bottom = y0 + 2.0 if net == "VSS" else runs[net]
+            bottom = min(shields) if net == "VSS" else runs[net]
             wire(top, "TopMetal1", x, bottom, x, y0 + height - 2.0, 2.0)
             if net == "VSS":
                 for step in range(1, int(height // 10)):
                     box(top, "TopVia1", x, y0 + step * 10.0, 0.42, 0.42)
+                for y in shields:
+                    box(top, "TopVia2", x, y, 0.9, 0.9)
             else:
                 box(top, "TopVia2", x, runs[net], 0.9, 0.9)
 
     # TopMetal2 runs under the array, left trunk to right trunk
     for net, y in runs.items():
         wire(top, "TopMetal2", trunk_x["left", net] - 1.0, y, trunk_x["right", net] + 1.0, y, 2.0)
+    for y in shields:
+        wire(top, "TopMetal2", trunk_x["left", "VSS"] - 1.0, y, trunk_x["right", "VSS"] + 1.0, y, 2.0)
 
 
 def draw_resistors(top, x0, y0):
@@ -379,8 +383,15 @@ def draw_demod(bootdrv, ports):
     bus_y = {"busp": switch_y + 3.8, "busn": switch_y + 4.8}
     far_bus_y = {"busp": row_y0 - 3.0, "busn": row_y0 - 4.0}
     stack_y = switch_y + 7.0
-    runs = {PATH_NET[name]: stack_y + 4.0 + RUN * index for index, name in enumerate(PATHS)}
-    array_y0 = max(runs.values()) + 4.0
+    # each P and N pair of runs between VSS shields, so the two lines see alike neighbours
+    order = []
+    for k in range(4):
+        order += ["VSS", PATH_NET[PATHS[2 * k]], PATH_NET[PATHS[2 * k + 1]]]
+    order.append("VSS")
+    levels = [stack_y + 4.0 + RUN * index for index in range(len(order))]
+    runs = {net: y for net, y in zip(order, levels) if net != "VSS"}
+    shields = [y for net, y in zip(order, levels) if net == "VSS"]
+    array_y0 = levels[-1] + 4.0
     res_y0 = bus_y["busn"] + 3.5
     tie_x = row_x0 - 2.5
 
@@ -477,7 +488,7 @@ def draw_demod(bootdrv, ports):
         mid = (xs[0] + xs[1]) / 2
         pin(top, "Metal3", f"PH{k + 1}", snap(mid - 1.0), snap(ck_y - 0.2), snap(mid + 1.0), snap(ck_y + 0.2))
 
-    draw_caps(top, array_x0, array_y0, runs)
+    draw_caps(top, array_x0, array_y0, runs, shields)
     return top
 
 
