@@ -800,7 +800,7 @@ def draw_demod(bootdrv, ports):
             place(top, driver, bx, by)
         bases.append((name, bx, by))
 
-    def exit(name, base_x, base_y):
+    def leave(name, base_x, base_y):
         """Where a port's vertical wire starts: beside the cell for a port on a side edge."""
         x, y = port(name, base_x, base_y)
         local = x - base_x
@@ -852,7 +852,7 @@ def draw_demod(bootdrv, ports):
         bus = "busp" if name[0] == "P" else "busn"
         wire(top, "Metal2", source[0], source[1], source[0], bus_y[bus], 0.3)
         stack(top, "Metal2", "Metal3", source[0], bus_y[bus])
-        sx, sy, beside = exit("S", bx, by)
+        sx, sy, beside = leave("S", bx, by)
         far = far_bus_y[bus] if sy < row_y0 + drv_h / 2 and not beside else bus_y[bus]
         wire(top, "Metal2", sx, sy, sx, far, 0.3)
         stack(top, "Metal2", "Metal3", sx, far)
@@ -891,7 +891,7 @@ def draw_demod(bootdrv, ports):
         pair = bases[2 * k:2 * k + 2]
         xs = []
         for _, bx, by in pair:
-            cx, cy, beside = exit("CK", bx, by)
+            cx, cy, beside = leave("CK", bx, by)
             ck_y = row_top + 1.0 if cy > row_y0 + drv_h / 2 and not beside else row_y0 - 2.0
             wire(top, "Metal2", cx, cy, cx, ck_y, 0.3)
             stack(top, "Metal2", "Metal3", cx, ck_y)
