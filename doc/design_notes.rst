@@ -448,6 +448,25 @@ fix. Figures in this table come from block or chain benches on the schematic.
        6.8 and 13.5 fC (paths differing by 3.3, 2.6 and 4.2 fC), and the
        oxide figure at tt to 1.112 vdd (xm8 and xm4 at turn-on), against
        1.124 at slow, where the switch's gate-to-bulk still sets it.
+   * - DRC of the drawn demodulator flagged four switches more than 20 um
+       from a substrate tie (LU.b).
+     - Two ptap1 sizes had the same cell name, and the written GDS kept only
+       one, so the long row tap vanished.
+     - Each PCell variant is made once per parameter set, under its own name.
+   * - The demod bench's .ic stopped ngspice on an extraction that did not
+       match.
+     - Without an LVS match the extracted nets keep coordinate names, so
+       xdut.cp1 does not exist.
+     - None needed: with a match the extraction takes the schematic's names.
+   * - Abutted driver copies left no room to reach CK and S.
+     - The drawn driver has CK and S at mid-height on its side edges.
+     - The copies stand 3 um apart with their rails bridged in Metal1, and
+       each port leaves sideways on Metal2 and turns up in the gap.
+   * - The extracted coupling of the P and N path-4 nets differed (280 and
+       258 fF).
+     - The topmost run lay beside the VSS plane and the lowest had no
+       neighbour below.
+     - Each P and N pair of runs lies between VSS shields (within 1.5 fF).
 
 
 2 Simulation time
