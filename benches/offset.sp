@@ -10,7 +10,7 @@ INTAC chain, input offset and ripple
 * because this start does not converge in the transistor view at slow). The
 * precharge quarter then sets the Cin plates, and the path capacitors keep
 * their stated start values.
-.param trst=5.6u rampfrom=1 rampdfrom=0.5 tramp=2u icshift=-3m
+.param trst=5.6u rampfrom=1 rampdfrom=1 tramp=2u icshift=-3m
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ

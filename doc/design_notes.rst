@@ -467,6 +467,27 @@ fix. Figures in this table come from block or chain benches on the schematic.
      - The topmost run lay beside the VSS plane and the lowest had no
        neighbour below.
      - Each P and N pair of runs lies between VSS shields (within 1.5 fF).
+   * - On the extracted demodulator the offset bench's -40 C sample 5
+       failed its halves check by 22.5 uV (development run).
+     - Its operating point failed gmin and source stepping, and the run
+       started from a fallback with every path capacitor at 0.098 V and the
+       OTA outputs at 0.97 V, ignoring the stated start values. The digital
+       supply started at half its value, where the drawn drivers' logic sits
+       near threshold at -40 C. A larger itl1, more gmin or source steps, a
+       larger gmin and a smaller rshunt did not help.
+     - offset and bw start the digital supply at its full value, and the
+       operating point converges in every sample. Starting it from 0 V
+       stopped four -40 C samples at 0.7 to 1.0 us, in the ramp. With the
+       full value 14 of 16 samples run to their end, as with half; -40 C
+       sample 5 now stops at 467.5 us (a chopper edge) and 85 C sample 4 at
+       258.75 us (a PH1 rise), so the stops stay listed.
+   * - Ripple rose from 0.84 to 1.52 uV on the schematic to 3.65 to 4.20 uV
+       on the extracted demodulator (slow, development runs).
+     - The drawn driver draws 6.8 fC per firing from the path capacitor at
+       slow, paths 2 and 4 differing by 2.6 fC, against 2.55 and 0.83 fC
+       on the schematic with its estimated wire loads.
+     - Open: the 10 uV limit holds, the 2 uV stretch does not. A smaller
+       bottom-plate swing or a dummy firing into the bus could cut it (not tried).
 
 
 2 Simulation time
