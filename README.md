@@ -6,7 +6,9 @@ strain) on IHP SG13G2 with sg13_lv devices, run from one supply of 1.08 V to
 1.08 V supply. The bridge signal is chopped at 50 kHz, amplified by 38 dB in a
 capacitively coupled gain stage around a folded-cascode OTA, and demodulated by
 a fully differential 4-path commutated-capacitor filter, whose paired path
-capacitors cancel the amplifier's offset.
+capacitors cancel the amplifier's offset. The demodulator and its gate driver
+are drawn, DRC clean and LVS matched, and every chain bench simulates their
+extraction.
 
 ## 1 Block diagram
 
@@ -71,7 +73,7 @@ under PDK_ROOT and the tools of this project's machine image (ngspice, Yosys,
 Icarus Verilog and signoff):
 
 ```
-make sim     # builds the clock generator and runs the chain bench at typical
+make sim     # builds the clock generator, draws the demodulator, runs the chain bench at typical
 make test    # the tests: pytest, then signoff run on every configuration in signoff/
 ```
 
@@ -83,7 +85,8 @@ matplotlib, pytest, gdstk). `.ci/run` calls `make test`.
 `signoff` is a tool this project needs. It is not part of the project and is
 taken as installed. `signoff run signoff/intac.toml` runs the benches at the
 corners of the locked limits (signoff/intac.limits.toml) and judges each figure
-against its limit. Its last line is the verdict, and only SIGNOFF PASS is
+against its limit; `signoff run signoff/demod.toml` checks the drawn
+demodulator's DRC and LVS and runs its own bandwidth bench on its extraction. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending.
 
@@ -93,11 +96,12 @@ signoff/pending.
 |---|---|
 | spice/ | one subcircuit a file, intac_top at the top; the chopper's own driver is intac_chopdrv |
 | rtl/, syn/ | the clock generator and its Yosys synthesis to sg13g2_stdcell |
-| benches/ | ngspice decks; benches/include holds the chain fixture |
+| benches/ | ngspice decks; benches/include holds the chain fixture; crossings.toml runs the block benches at the corner crossings (`make crossings`, outside CI) |
 | meas/ | figure extraction (sine fit, offset and ripple, bandwidth fit, start-up time, gate-oxide voltage) |
 | sizing/ | gm/ID sweep of the kit devices and its generated tables |
-| signoff/ | configuration, locked limits, pending list |
-| tests/ | pytest tests of meas/, with cases/ |
+| signoff/ | configurations (intac.toml for the chain and blocks, demod.toml for the drawn demodulator alone), locked limits, pending list |
+| tests/ | pytest tests of meas/, with cases/; faults/ holds the planted faults that signoff applies to a copy |
 | benches/clkgen/ | Icarus benches of the clock generator's RTL and netlist |
-| doc/ | design review and design notes |
+| layout/ | intac_demod.py, the gdstk script that draws the demodulator and its driver from the kit's PCells into build/gds/ (never committed) and the layout plot doc/plots/intac_demod_layout.png |
+| doc/ | design review and design notes; plots/ holds generated PNG plots |
 | tools/ | set-up and netlist helpers; fpe_trap.c, a NaN trap for ngspice runs under gdb, and psp103_diag.sh, a build of the kit's PSP103 that reports runaway Newton iterates (diagnostics, not run by CI) |
