@@ -48,13 +48,14 @@ let icd_start = -10m
 alterparam icd = $&icd_start
 reset
 
-* reltol 1e-3 above the low supply. Once every clock edge has its breakpoint
-* (include/dut_transistor.sp), it gives the same edges and the same gain to
-* 1 mdB as 1e-4 at tt and fast in 40% less CPU. At 1.08 V the supply ramp
-* under 1e-3 stopped with 'timestep too small' in three of four variants
-* (0.41 to 1.55 us), so 1e-4 stays there.
+* reltol 3e-4 above the low supply. Once every clock edge has its breakpoint
+* (include/dut_transistor.sp), 1e-3 gave the same edges and the same gain to
+* 1 mdB as 1e-4 at tt and fast on the schematic in 40% less CPU, but with the
+* extracted demodulator the chain at fast stopped with 'timestep too small'
+* at 352.5 us under 1e-3. At 1.08 V the supply ramp under 1e-3 stopped in
+* three of four variants (0.41 to 1.55 us), so 1e-4 stays there.
 if supply > 1.1
-  option reltol=1e-3
+  option reltol=3e-4
 end
 
 * Default truncation tolerance at every corner. trtol=1 was set at fast when

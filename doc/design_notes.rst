@@ -488,6 +488,14 @@ fix. Figures in this table come from block or chain benches on the schematic.
        on the schematic with its estimated wire loads.
      - Open: the 10 uV limit holds, the 2 uV stretch does not. A smaller
        bottom-plate swing or a dummy firing into the bus could cut it (not tried).
+   * - On the extracted demodulator the chain at fast stopped with
+       'timestep too small' at 352.5 us, node outap, under reltol 1e-3 (CI
+       run of 6535d45, SIGNOFF FAIL, because gain_200hz had been met).
+     - Not traced; the extraction adds 1186 capacitors to the demodulator,
+       646 of them under 0.1 fF.
+     - The chain runs at reltol 3e-4 above the low supply: 38.041 and 38.028
+       dB at fast in 658 s, and 38.010 and 37.961 dB at tt in 672 s
+       (development runs); 1e-4 stays at 1.08 V.
 
 
 2 Simulation time
