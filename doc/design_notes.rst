@@ -659,6 +659,16 @@ offset bench's Vin = 0 window, which waits for the path capacitors to follow
 the CMFB's common-mode error (0 to 6.5 mV below VCM at slow), and the chain
 at the low supply, which needs reltol 1e-4 in its supply ramp.
 
+The CI run of 1839aa7 (clean clone, 8 cores, 1396 s of wall time, SIGNOFF
+PASS for demod and SIGNOFF OPEN for intac) runs every chain bench on the
+extracted demodulator and summed 135.5 CPU minutes: offset 58.8 (16 samples,
+two stopped), chain 40.3 (tt 725 s and fast 660 s at reltol 3e-4, slow
+1034 s at 1e-4), bw 23.3, powerup 7.6, clkview 2.3, supply 2.1 and the other
+block benches 1.2. The demod bench of signoff/demod.toml adds 123 to 146 s a
+corner, 6.7 minutes, which that sum does not count. The longest run is the
+chain at slow, 17 minutes. All of CI stays within the 200 CPU minutes of the
+budget.
+
 3 Corner crossings
 ==================
 

@@ -26,45 +26,63 @@ extraction.
 ## 2 Results
 
 The table gives every row of the specification with its figure at each
-corner. Every figure comes from the schematic (no block is drawn yet) and,
-unless a cell says otherwise, from the CI run of commit 40e06c7 on a clean
-clone (`bash .ci/run`, which runs `signoff run signoff/intac.toml`;
-SIGNOFF OPEN, 18 of 25 items, 1173 s on 8 cores, 129 CPU minutes of
-analysis). The CI run of 85c4df0 gave the same figures. Every row not met stands in signoff/pending with its reason, and
-CI prints that list.
+corner. The chain rows (function_tt, gain_200hz, offset, ripple, bandwidth,
+supply and the own row powerup_gain) and the demodulator's own row simulate
+the extracted demodulator and its drivers, with every other block from its
+schematic; the block rows (oxide, ota_pm, cmfb_pm, noise) run on the
+schematic, but for oxide, which runs on the extracted driver. Unless a cell
+says otherwise, the figures come from the CI run of commit 1839aa7 on a clean
+clone (`bash .ci/run`: SIGNOFF PASS for demod, SIGNOFF OPEN for intac with
+18 of 26 items, 1396 s on 8 cores, 135.5 CPU minutes of analysis). Every row not met stands in
+signoff/pending with its reason, and CI prints that list.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| function_tt, gain_200hz | 37 to 39 dB | 37.997 dB (pair B; pair A 38.036) | 37.60 dB (pair B; pair A 37.67) | 38.033 dB (pair B; pair A 38.045) | chain (transistor view) |
-| offset | 30 uV max, 8 samples at slow, -40 C and 85 C | | 0.39 to 1.22 uV at -40 C (7 of 8 samples; sample 1 stopped at 23.75 us), 0.19 to 1.47 uV at 85 C (8 of 8) | | offset (co-simulation view) |
-| ripple | 10 uV max (stretch 2 uV) | | 0.84 to 1.15 uV at -40 C, 1.32 to 1.52 uV at 85 C, in the same 15 samples | | offset |
-| bandwidth | 1.5 to 4.5 kHz | 2.65 kHz | 1.74 kHz | 4.17 kHz | bw (co-simulation view) |
-| supply | 180 uA max | 105.7 uA | | | supply (transistor view) |
-| oxide | 1.0 vdd max | 1.078 | 1.118 | 1.074 | drive (not met) |
+| function_tt, gain_200hz | 37 to 39 dB | 37.961 dB (pair B; pair A 38.010) | 37.557 dB (pair B; pair A 37.631) | 38.028 dB (pair B; pair A 38.041) | chain (transistor view, extracted demodulator) |
+| offset | 30 uV max, 8 samples at slow, -40 C and 85 C | | 0.20 to 2.29 uV at -40 C (7 of 8 samples; sample 5 stopped at 467.5 us), 0.16 to 0.67 uV at 85 C (7 of 8; sample 4 stopped at 258.75 us) | | offset (co-simulation view, extracted demodulator) |
+| ripple | 10 uV max (stretch 2 uV) | | 3.65 to 4.02 uV at -40 C, 4.00 to 4.20 uV at 85 C, in the same 14 samples | | offset |
+| bandwidth | 1.5 to 4.5 kHz | 2.56 kHz | 1.70 kHz | 3.99 kHz | bw (co-simulation view, extracted demodulator) |
+| supply | 180 uA max | 105.8 uA | | | supply (transistor view, extracted demodulator) |
+| oxide | 1.0 vdd max | 1.112 | 1.124 | 1.107 | drive (extracted driver; not met) |
 | ota_pm | 55 deg min | 101 deg | 99 deg | 106 deg | loops |
 | cmfb_pm | 55 deg min | 80 deg | 79 deg | 82 deg | loops |
 | noise | 40 nV/rtHz max (stretch 25), estimate | 24.2 | | | noise (.noise folded with the read weight) |
+| demod_bandwidth | 1.5 to 4.5 kHz | 2.47 kHz | 1.58 kHz | 4.11 kHz | demod (extracted demodulator alone) |
 | model_gain | 0.3 dB max | not built | | | model |
 | clkgen_bench, clkgen_reset | 0 | 0 and 0 | | | clkgen (Icarus, RTL and netlist) |
 | flow_setup, flow_hold, flow_route | 0 ns min, 0 | not built | | | flow |
 
-The project's own rows in the same CI run: powerup_gain 38.06 dB at slow from
-a cold start, with a start-up time of 368 us from the start of the supply
+The project's own rows in the same CI run: powerup_gain 37.92 dB at slow from
+a cold start, with a start-up time of 368.5 us from the start of the supply
 ramp (powerup); bias_start, VCN 10 us after a supply ramp, 381 to 479 mV
-(startup); headroom 61 to 71 mV; dcfb_corner 241 to 388 Hz; both views of the
-clock generator with no edge off the phase table at any corner and chopper
-gaps of 1.26 to 2.0 ns. The drive bench also prints the switches'
-gate-to-bulk while conducting (1.38 to 1.39 vdd, across the depletion region
-rather than the oxide), the demodulator switch's Ron (4.5, 13.5 and 7.0 kohm
-at tt, slow and fast) and the boost charge drawn from the path capacitor per
-firing (3.31, 2.55 and 7.44 fC, paths differing by 1.00, 0.83 and 2.85 fC).
+(startup); headroom 61 to 71 mV, and -37.0 mV at ff, 85 C and 1.08 V
+(headroom_hot_low, not met, the crossing of fast and hot with the low
+supply); dcfb_corner 241 to 388 Hz; both views of the clock generator with no
+edge off the phase table at any corner and chopper gaps of 1.26 to 2.0 ns. The
+drive bench, on the extracted driver, also prints the switches' gate-to-bulk
+while conducting (1.44 to 1.48 vdd, across the depletion region rather than
+the oxide), the demodulator switch's Ron (3.0, 8.0 and 2.8 kohm at tt, slow
+and fast) and the charge drawn from the path capacitor per firing (8.4, 6.8
+and 13.5 fC, paths differing by 3.3, 2.6 and 4.2 fC).
 
 The oxide row is computed by meas/oxide.py as the largest |Vgs| and |Vgd| of
 every driver and switch device at every instant, and |Vgb| while the device
 has no channel. At slow the demodulator switch's gate-to-bulk reaches S + Vth
 as its channel ends, which only a switch bulk at S removes. The stopped offset
-sample is a simulator stop at a PH2 rise, for which the attempts so far are
+samples are simulator stops at clock edges, for which the attempts so far are
 in doc/design_notes.rst, section 1.
+
+### Drawn demodulator
+
+The demodulator is drawn by layout/intac_demod.py from the kit's PCells:
+76 path-capacitor units of 1 pF in one common-centroid array with a ring of
+44 dummy units, the eight line resistors as interleaved straight rhigh
+segments, the eight switches in one row and the eight drivers in one row
+beneath them. It measures 420.0 by 354.0 um (148,690 um2); the driver cell
+is 29.0 by 14.9 um. Both are DRC clean and match their schematics in LVS
+(`signoff run signoff/demod.toml`, SIGNOFF PASS in the same CI run).
+
+![intac_demod layout](doc/plots/intac_demod_layout.png)
 
 ## 3 Set-up and use
 
