@@ -165,10 +165,6 @@ NMOS_LOCAL = {"nq", "gd", "gc", "ns"}
 PMOS_LOCAL = {"nr"}
 
 
-def box(cell, layer, x, y, width, height):
-    rect(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-
 def span(cell, layer, x0, y0, x1, y1):
     rect(cell, layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
 
@@ -221,7 +217,7 @@ def gate_contact(cell, device, up):
     span(cell, "GatPoly", column - 0.15, edge + sign * 0.18, gate_x1, edge + sign * 0.31)
     span(cell, "GatPoly", column - 0.15, edge + sign * 0.18, column + 0.15, edge + sign * 0.48)
     middle = edge + sign * 0.33
-    box(cell, "Cont", column, middle, 0.16, 0.16)
+    centred(cell, "Cont", column, middle, 0.16, 0.16)
     return middle
 
 
@@ -230,16 +226,16 @@ def via_stack(cell, x, y, bottom, top):
     vias = ["Via1", "Via2", "Via3", "Via4"]
     first, last = metals.index(bottom), metals.index(top)
     for index in range(first, last):
-        box(cell, vias[index], x, y, VIA, VIA)
+        centred(cell, vias[index], x, y, VIA, VIA)
     for index in range(first + 1, last):
-        box(cell, metals[index], x, y, PAD, PAD)
+        centred(cell, metals[index], x, y, PAD, PAD)
 
 
 def plate_via(cell, x, y):
     """Metal5 island, TopVia1 and TopMetal1 that reach a capacitor top plate."""
-    box(cell, "Metal5", x, y, 0.62, 0.62)
-    box(cell, "TopVia1", x, y, 0.42, 0.42)
-    box(cell, "TopMetal1", x, y, 1.64, 1.64)
+    centred(cell, "Metal5", x, y, 0.62, 0.62)
+    centred(cell, "TopVia1", x, y, 0.42, 0.42)
+    centred(cell, "TopMetal1", x, y, 1.64, 1.64)
 
 
 def tap(cell, x, y, length, p_type):
@@ -425,11 +421,11 @@ def draw_bootdrv():
         for net, column, y, reach in stacks:
             # Metal1 pad lengthened for M1.d
             span(cell, "Metal1", column - 0.105, y - 0.145 * (1 if reach > 0 else -1), column + 0.105, y + reach)
-            box(cell, "Via1", column, y, VIA, VIA)
-            box(cell, "Metal2", column, y, 0.2, 0.72)
-            box(cell, "Via2", column, y, VIA, VIA)
+            centred(cell, "Via1", column, y, VIA, VIA)
+            centred(cell, "Metal2", column, y, 0.2, 0.72)
+            centred(cell, "Via2", column, y, VIA, VIA)
             span(cell, "Metal3", column - 0.1, y + 0.145, column + 0.1, track_y[net] - 0.145)
-            box(cell, "Via2", column, track_y[net], VIA, VIA)
+            centred(cell, "Via2", column, track_y[net], VIA, VIA)
         pmos.append(device)
 
     for first, second in zip(pmos, pmos[1:]):
@@ -464,11 +460,11 @@ def draw_bootdrv():
 
     # VDD down to the channel for the cascode gate
     rail_y = height - RAIL / 2
-    box(cell, "Via1", vdd_tie_x, rail_y, VIA, VIA)
-    box(cell, "Metal2", vdd_tie_x, rail_y, PAD, PAD)
-    box(cell, "Via2", vdd_tie_x, rail_y, VIA, VIA)
+    centred(cell, "Via1", vdd_tie_x, rail_y, VIA, VIA)
+    centred(cell, "Metal2", vdd_tie_x, rail_y, PAD, PAD)
+    centred(cell, "Via2", vdd_tie_x, rail_y, VIA, VIA)
     span(cell, "Metal3", vdd_tie_x - 0.1, rail_y + 0.145, vdd_tie_x + 0.1, track_y["VDD"] - 0.145)
-    box(cell, "Via2", vdd_tie_x, track_y["VDD"], VIA, VIA)
+    centred(cell, "Via2", vdd_tie_x, track_y["VDD"], VIA, VIA)
 
     # Channel
     for net, terminals in channel.items():
@@ -478,8 +474,8 @@ def draw_bootdrv():
         for x0, kind, y0 in terminals:
             if kind == "n":
                 span(cell, "Metal1", x0 - 0.08, y0, x0 + 0.08, y + 0.145)
-                box(cell, "Metal1", x0, y, 0.21, 0.29)
-                box(cell, "Via1", x0, y, VIA, VIA)
+                centred(cell, "Metal1", x0, y, 0.21, 0.29)
+                centred(cell, "Via1", x0, y, VIA, VIA)
 
     # Boost capacitor, top plate to the bar, bottom plate to the bot track
     boost_y = bar_y + 1.6 - BOOST
@@ -494,7 +490,7 @@ def draw_bootdrv():
     delay_stack_y = 2.6
     delay_y = delay_stack_y - 1.5
     put(cell, pcell("cmim", w="3u", l="3u"), delay_x, delay_y)
-    box(cell, "Metal1", ckd_x, delay_stack_y, 0.21, 0.29)
+    centred(cell, "Metal1", ckd_x, delay_stack_y, 0.21, 0.29)
     via_stack(cell, ckd_x, delay_stack_y, "Metal1", "Metal5")
     plate_via(cell, ckd_x, delay_stack_y)
     rect(cell, "TopMetal1", ckd_x - 0.82, delay_stack_y - 0.82, delay_x + 1.5, delay_stack_y + 0.82)
@@ -510,9 +506,9 @@ def draw_bootdrv():
         y = track_y[name]
         pin(cell, "Metal2", name, x0, y - 0.1, x1, y + 0.1)
         ports[name] = ("Metal2", round((x0 + x1) / 2, 3), round(y, 3))
-    box(cell, "Via2", g_riser_x, track_y["G"], VIA, VIA)
+    centred(cell, "Via2", g_riser_x, track_y["G"], VIA, VIA)
     span(cell, "Metal3", g_riser_x - 0.1, track_y["G"] - 0.145, g_riser_x + 0.1, rail_y + 0.145)
-    box(cell, "Via2", g_riser_x, rail_y, VIA, VIA)
+    centred(cell, "Via2", g_riser_x, rail_y, VIA, VIA)
     pin(cell, "Metal2", "G", g_riser_x - 0.25, rail_y - 0.25, g_riser_x + 0.25, rail_y + 0.25)
     ports["G"] = ("Metal2", round(g_riser_x, 3), round(rail_y, 3))
     return cell, ports
