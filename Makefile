@@ -90,7 +90,7 @@ test: pytest signoff
 CROSSING_BENCHES = startup ota_op loops noise gainstage_tran drive clkview supply
 CROSSING_CORNERS = slow_cold fast_hot_low ss_rc_best ff_rc_worst
 CROSSING_INPUTS  = benches/crossings.toml $(wildcard spice/*.sp benches/*.sp benches/include/*.sp meas/*.py) \
-                   build/syn/intac_clkgen.sp build/cells/drive_clock.sp
+                   build/syn/intac_clkgen.sp build/cells/drive_clock.sp $(GDS)
 CROSSING_LOGS    = $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)_$(corner).log))
 CROSSING_JOBS   ?= 2
 
@@ -104,7 +104,7 @@ build/crossings/$(1)_$(2).log: $$(CROSSING_INPUTS)
 endef
 $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(eval $(call crossing_run,$(bench),$(corner)))))
 
-crossings: setup syn cells
+crossings: setup syn cells layout
 	$(MAKE) -j $(CROSSING_JOBS) crossing-runs
 	@$(PYTHON) tools/crossings_table.py --benches "$(CROSSING_BENCHES)" --corners "$(CROSSING_CORNERS)" \
 	  > build/crossings/table.txt; status=$$?; cat build/crossings/table.txt; exit $$status

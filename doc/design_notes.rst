@@ -680,8 +680,11 @@ transistors (ss with res and cap bcs at 1.08 V and -40 C; ff with res and cap
 wcs at 1.32 V and 85 C). The first repeats CI's slow corner. The whole target
 costs 18.4 CPU minutes on two cores (9.4 minutes of wall time).
 
-The table gives the figures of the run of b7aa555 (schematic). Every run
-reached its end: 41 figures pass, 7 miss and 12 have no row.
+The table gives the figures of the run of b7aa555 (schematic, before the
+demodulator and its driver were drawn). Every run reached its end: 41
+figures pass, 7 miss and 12 have no row. benches/crossings.toml now gives
+the drawn driver and demodulator their layouts, as signoff/intac.toml does;
+the table has not been rerun on them.
 
 .. list-table::
    :header-rows: 1
