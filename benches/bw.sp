@@ -35,7 +35,7 @@ bsign inn bn v = -a*(sin(1.0471976e4*time) + sin(2.0943951e4*time+0.7853982)
 * Default truncation tolerance. The stops that trtol=1 once carried at slow
 * are NaNs from the kit's PSP103 model, hit by chance, so any netlist change
 * can bring one back; a run that stops writes no record and gives no figure
-* (doc/design_notes.rst, section 1).
+* (INTAC design notes, section 1).
 .option method=gear reltol=1e-3 xtrtol=7 klu rshunt=1e12
 
 .control

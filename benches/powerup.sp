@@ -21,7 +21,7 @@ vsign inn bn sin(0 -2.5m 200)
 
 * Default truncation tolerance, as in bw: the stops that trtol=1 once
 * carried at slow are chance hits of a NaN in the kit's PSP103 model, and a
-* run that stops writes no record (doc/design_notes.rst, section 1).
+* run that stops writes no record (INTAC design notes, section 1).
 .option method=gear reltol=1e-3 xtrtol=7 klu rshunt=1e12
 
 .control

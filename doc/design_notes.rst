@@ -761,15 +761,9 @@ The gain stage transient (no row) has its worst droop ratio at fast, hot and
 
 Misses:
 
-* OTA headroom at ff, 85 C and 1.08 V. At the +0.205 V output peak (0.746 V)
-  the PMOS cascode xm8 has 97 mV across it against a 133 mV saturation
-  voltage, while the top sources xm4 and xm6 keep about 72 mV spare. The two
-  stacked PMOS need 297 mV of the 334 mV above the peak. Both are in weak
-  inversion, where the saturation voltage does not fall much below four
-  thermal voltages (124 mV at 85 C), so no resizing or VCP shift leaves 50 mV
-  on each. The large-signal open-loop gain at that peak is still 63.5 dB
-  (71.5 dB at slow). The case is kept as the own row headroom_hot_low and
-  listed in signoff/pending.
+* OTA headroom at ff, 85 C and 1.08 V, kept as the own row headroom_hot_low
+  and listed in signoff/pending. The analysis and the three attempts follow
+  the list.
 * Oxide at every crossing, the listed oxide row: the demodulator switch's
   gate-to-bulk as its channel ends (cold crossings) and the driver's hold
   device xm3 while bot dips to -97 and -134 mV just after CK falls (hot
@@ -777,6 +771,70 @@ Misses:
 * Noise stretch at the hot crossings (27.9 and 27.1 nV/rtHz). The row binds
   at tt only; the gain stage's share rises from 12.3 to 16.7 nV/rtHz with
   temperature, as the input pair's thermal noise does.
+
+OTA headroom at the hot, fast and low crossing
+----------------------------------------------
+
+At ff, 85 C and 1.08 V the outputs swing from 0.338 to 0.746 V, so the four
+stacked output devices (NMOS sink and cascode, PMOS cascode and top source)
+share 0.672 V. At the +0.205 V peak the PMOS cascode xm8 reads -37.0 mV of
+margin (Vds - Vdsat) and the top source xm6 +71.4 mV; at the other peak the
+NMOS cascode xm11 reads -29.9 mV and the sink xm13 +85.3 mV (ota_op, the
+schematic, development run of 4b19927). Each side needs 100 mV of margin in
+all, and has 34 and 55 mV.
+
+A deck sweeping a 2000 um wide device at ff and 85 C gives the floor of the
+model's saturation voltage in weak inversion: 127.5 mV for sg13_lv_nmos and
+121.4 mV for sg13_lv_pmos. Four devices at that floor with 50 mV each need
+697.8 mV, 25.8 mV more than the 0.672 V that the swing leaves, so the row is
+out of reach for this output stage at any size and bias. Only a smaller
+swing at 1.08 V (a lower gain or full scale) or another output stage meets
+it.
+
+The table gives the three attempts, each an ota_op run at the crossing and at
+tt, slow and fast (the schematic, development runs). The row headroom, met at
+61.4 mV, binds at tt, slow and fast.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Attempt
+     - Crossing (mV)
+     - tt (mV)
+     - slow (mV)
+     - fast (mV)
+   * - Landed design
+     - -37.0
+     - 69.2
+     - 61.4
+     - 71.3
+   * - 1: VCP raised, its diode xm6 in intac_bias 0.5 um (0.65 um) wide
+       instead of 0.39 um, to hand the top source's spare to the cascode
+     - -31.4 (-32.9)
+     - 44.2 (20.6)
+     - 38.8 (17.7)
+     - 45.3 (20.5)
+   * - 2: PMOS top sources xm4 to xm7 twice as wide at the same current
+       (bias xm2, xm3 and the CMFB mirror xm22, xm23 widened with them),
+       with the VCP diode at 0.45 um
+     - -29.9
+     - 71.3
+     - 63.7
+     - 76.4
+   * - 3: as 2, with VCN lowered, its diode xm4 in intac_bias 1.0 um (1.3
+       um) wide instead of 0.76 um, to hand the sink's spare to the NMOS
+       cascode
+     - -19.9 (-16.1)
+     - 53.2 (31.1)
+     - 45.8 (26.0)
+     - 63.4 (38.9)
+
+Attempt 3 reaches -16.1 mV at the crossing and loses the met row at slow.
+Attempt 2 keeps every other corner and gains 7 mV, at twice the top sources'
+area and drain capacitance on the folding nodes; it was not landed, because
+the row stays unmet and the folding pole and the OTA's noise would need the
+loops and noise benches again.
 
 4 Open items
 ============

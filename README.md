@@ -70,7 +70,7 @@ every driver and switch device at every instant, and |Vgb| while the device
 has no channel. At slow the demodulator switch's gate-to-bulk reaches S + Vth
 as its channel ends, which only a switch bulk at S removes. The stopped offset
 samples are simulator stops at clock edges, for which the attempts so far are
-in doc/design_notes.rst, section 1.
+in the INTAC design notes, section 1.
 
 ### Drawn demodulator
 
