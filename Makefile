@@ -112,6 +112,27 @@ crossings: setup syn cells layout
 .PHONY: crossing-runs
 crossing-runs: $(CROSSING_LOGS)
 
+# ------------------------------------------------------------------------------
+# Datasheet plots and table
+# ------------------------------------------------------------------------------
+
+# RUN is the spec folder of a finished sign-off run, and RUN_LABEL names it on
+# every plot and in the table. The model's noise plot needs MODEL_NOISE, so
+# give PLOT_OPTIONS=--no-model-noise to leave it out on purpose.
+RUN          ?= build/signoff/intac/spec
+RUN_LABEL    ?= sign-off run in $(RUN)
+MODEL_NOISE  ?= build/model/noise_density.csv
+PLOT_OPTIONS ?=
+
+.PHONY: plots datasheet-table
+
+plots:
+	$(PYTHON) tools/datasheet_plots.py --run $(RUN) --label "$(RUN_LABEL)" \
+	  --model-noise $(MODEL_NOISE) --out doc/plots $(PLOT_OPTIONS)
+
+datasheet-table:
+	@$(PYTHON) tools/datasheet_table.py --run $(RUN) --label "$(RUN_LABEL)"
+
 gmid: setup
 	$(PYTHON) sizing/gmid_sweep.py
 
