@@ -1,0 +1,3 @@
+Case noise
+xamp inp inn op 0 case_amp
+.end
