@@ -315,6 +315,7 @@ def main(arguments=None):
     out = Path(options.out)
     out.mkdir(parents=True, exist_ok=True)
     try:
+        run.check_run(options.run)
         configs = run.load_configs(options.signoff)
         if not options.no_model_noise:
             read_model_noise(options.model_noise)

@@ -121,6 +121,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     try:
+        run.check_run(options.run)
         configs = run.load_configs(options.signoff)
         named = Path(options.run).resolve().parent.name
         configs.sort(key=lambda config: config.name != named)

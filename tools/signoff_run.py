@@ -337,6 +337,11 @@ def mismatch_samples(spec, row):
     return samples
 
 
+def check_run(spec):
+    if not Path(spec).is_dir():
+        raise RunError(f"run folder {spec} is missing")
+
+
 def run_build(spec):
     """The build folder of the run (spec lies in build/signoff/CONFIG/spec)."""
     build = Path(spec).resolve().parents[2]
