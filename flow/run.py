@@ -22,11 +22,14 @@ CORNERS = ("slow", "fast")
 SOURCES = ["config.mk", "intac_clkgen.sdc", "synth_attributes.tcl", "pdn.tcl",
            "make_tracks.tcl", "fastroute.tcl", "final_timing.tcl"]
 RTL = ROOT / "rtl" / "intac_clkgen.sv"
-STAGES = ("objects", "logs", "reports", "results", "design")
+STAGES = ("objects", "logs", "reports", "results", "design", "routed_bench")
+CLKGEN_BENCH = ROOT / "benches" / "clkgen" / "run.py"
 
 WORST_SLACK = re.compile(r"^worst slack (max|min) (\S+)$", re.M)
 CELL = re.compile(r"^cell (\S+) (\S+) (kept|free) (\S*)$", re.M)
 DERATE = re.compile(r"^set_timing_derate -(early|late) (\S+)$", re.M)
+ROUTED = re.compile(r"^(\w+) on netlist: (\d+) periods, (\d+) samples, (\d+) mismatches, (\d+) glitches, "
+                    r"(\d+) overlaps, (\d+) unknown, (\d+) pulses at reset assertion$", re.M)
 
 
 class FlowError(Exception):
@@ -195,6 +198,30 @@ def route_violations(folder):
     return from_metrics
 
 
+# ------------------------------------------------------------------------------
+# Icarus benches on the routed netlist
+# ------------------------------------------------------------------------------
+
+def routed_bench(folder):
+    work = folder / "routed_bench"
+    work.mkdir()
+    netlist = place(folder, "results", "6_final.v")
+    result = subprocess.run([sys.executable, str(CLKGEN_BENCH), "--netlist", str(netlist)],
+                            cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(work)),
+                            capture_output=True, text=True)
+    log = work / "bench.log"
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise FlowError(f"the clkgen benches on the routed netlist stopped, see {log}")
+    found = ROUTED.findall(result.stdout)
+    if sorted(bench for bench, *_ in found) != ["clkgen_reset_tb", "clkgen_tb"]:
+        raise FlowError(f"the clkgen benches on the routed netlist gave no summary, see {log}")
+    failures = sum(int(mismatches) + int(glitches) + int(overlaps)
+                   for _, _, _, mismatches, glitches, overlaps, _, _ in found)
+    unknown = sum(int(entry[6]) for entry in found)
+    return failures, unknown
+
+
 def main():
     try:
         home = flow_home()
@@ -214,6 +241,7 @@ def main():
         count = check_cells(report, kept)
         violations = route_violations(folder)
         area = metrics(folder, "6_report.json", ["finish__design__core__area", "finish__design__die__area"])
+        routed_failures, routed_unknown = routed_bench(folder)
     except (FlowError, OSError, ValueError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
@@ -225,6 +253,8 @@ def main():
     print(f"setup_slack_ns = {min(setup.values()):.4f}")
     print(f"hold_slack_ns = {min(hold.values()):.4f}")
     print(f"route_violations = {violations}")
+    print(f"routed_failures = {routed_failures}")
+    print(f"routed_unknown_outputs = {routed_unknown}")
     print(f"core_area_um2 = {area['finish__design__core__area']:.1f}")
     print(f"die_area_um2 = {area['finish__design__die__area']:.1f}")
     return 0
