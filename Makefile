@@ -12,7 +12,7 @@ KIT_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.
 CONFIGS   = $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup syn cells layout sim test pytest signoff crossings gmid clean
+.PHONY: all setup syn cells layout flow flow-plot sim test pytest signoff crossings gmid clean
 
 all: syn cells layout
 
@@ -60,6 +60,19 @@ layout: $(GDS)
 
 $(GDS) &: layout/intac_demod.py | setup
 	$(PYTHON) layout/intac_demod.py
+
+# ------------------------------------------------------------------------------
+# Clock generator place and route
+# ------------------------------------------------------------------------------
+
+# The kit's OpenROAD flow runs in build/flow and prints the slack at slow and
+# fast and the detailed-route violations. The layout plot is drawn from the
+# last run's GDS.
+flow:
+	$(PYTHON) flow/run.py
+
+flow-plot:
+	$(PYTHON) flow/plot_layout.py build/flow doc/plots/intac_clkgen_layout.png
 
 # ------------------------------------------------------------------------------
 # Simulation and sign-off
