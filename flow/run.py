@@ -54,16 +54,16 @@ def run_folder():
 
 
 def cores():
-    value = os.environ.get("NUM_CORES") or str(os.cpu_count() or 1)
+    value = os.environ.get("NUM_CORES") or str(len(os.sched_getaffinity(0)))
     if not value.isdigit() or int(value) < 1:
         raise FlowError(f"NUM_CORES={value} is not a count of cores")
     return value
 
 
 def flow_home():
-    home = os.environ.get("FLOW_HOME")
-    if not home or not (Path(home) / "Makefile").is_file():
-        raise FlowError("FLOW_HOME does not hold the OpenROAD flow's Makefile")
+    home = os.environ.get("FLOW_HOME") or "/opt/orfs/flow"
+    if not (Path(home) / "Makefile").is_file():
+        raise FlowError(f"{home} does not hold the OpenROAD flow's Makefile (FLOW_HOME?)")
     return Path(home)
 
 

@@ -15,13 +15,14 @@ if [ -n "$missing" ]; then
 fi
 
 # Tools of the machine image
-for tool in ngspice yosys iverilog signoff; do
+for tool in ngspice yosys iverilog signoff openroad klayout; do
     if ! command -v "$tool" >/dev/null 2>&1; then
         echo "setup: $tool is not on PATH" >&2
         exit 1
     fi
 done
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: no ihp-sg13g2 kit under PDK_ROOT" >&2; exit 1; }
+[ -f "${FLOW_HOME:-/opt/orfs/flow}/Makefile" ] || { echo "setup: no OpenROAD flow under FLOW_HOME" >&2; exit 1; }
 
 # Python packages
 python3 -m pip install -q --disable-pip-version-check -r requirements.txt
