@@ -144,8 +144,10 @@ def time_corner(folder, home, corner):
     return slack, result.stdout
 
 
-def check_derate(folder):
+def check_sdc(folder):
     sdc = place(folder, "results", "6_final.sdc").read_text()
+    if not re.search(r"^set_propagated_clock ", sdc, re.M):
+        raise FlowError("the final SDC does not propagate the clock")
     derate = dict(DERATE.findall(sdc))
     if derate.get("early") is None or derate.get("late") is None:
         raise FlowError("the final SDC carries no early and late derate")
@@ -229,7 +231,7 @@ def main():
         folder = run_folder()
         wall, cpu = run_flow(folder, home, num_cores)
 
-        check_derate(folder)
+        check_sdc(folder)
         kept = kept_in_synthesis(folder)
         setup = {}
         hold = {}
