@@ -4,6 +4,7 @@
 
 read_db $::env(RESULTS_DIR)/6_final.odb
 foreach library $::env(CORNER_LIBS) {
+  puts "liberty $library"
   read_liberty $library
 }
 read_sdc  $::env(RESULTS_DIR)/6_final.sdc

@@ -108,23 +108,20 @@ def metrics(folder, name, keys):
 # Timing at each corner
 # ------------------------------------------------------------------------------
 
-def corner_libraries(home, corner):
-    platform = home / "platforms" / PLATFORM / "config.mk"
-    text = platform.read_text()
-    match = re.search(rf"^export {corner.upper()}_LIB_FILES \?= \$\(PLATFORM_DIR\)/(\S+)", text, re.M)
-    if not match:
-        raise FlowError(f"no {corner.upper()}_LIB_FILES in {platform}")
-    library = platform.parent / match.group(1)
-    if not library.is_file():
-        raise FlowError(f"{library} is missing")
-    return library
+def corner_libraries(folder, corner):
+    # the Liberty files that the flow's final report read at this corner
+    log = place(folder, "logs", "6_report.log").read_text()
+    libraries = re.findall(rf"^read_liberty -corner {corner} (\S+)$", log, re.M)
+    if not libraries:
+        raise FlowError(f"the final report read no Liberty at {corner}")
+    return " ".join(libraries)
 
 
-def time_corner(folder, home, corner):
+def time_corner(folder, corner):
     log = folder / "reports" / PLATFORM / DESIGN / "base" / f"final_timing_{corner}.rpt"
     environment = dict(os.environ,
                        RESULTS_DIR=str(place(folder, "results", "6_final.odb").parent),
-                       CORNER=corner, CORNER_LIBS=str(corner_libraries(home, corner)))
+                       CORNER=corner, CORNER_LIBS=corner_libraries(folder, corner))
     command = ["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1",
                str(folder / "design" / "final_timing.tcl")]
     result = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True)
@@ -237,7 +234,7 @@ def main():
         hold = {}
         report = ""
         for corner in CORNERS:
-            slack, report = time_corner(folder, home, corner)
+            slack, report = time_corner(folder, corner)
             setup[corner] = slack["max"]
             hold[corner] = slack["min"]
         count = check_cells(report, kept)
