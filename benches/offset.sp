@@ -34,10 +34,11 @@ INTAC chain, input offset and ripple
 vsigp inp bp pwl(0 0 {tstep} 0 {tstep+1u} 0.5m)
 vsign inn bn pwl(0 0 {tstep} 0 {tstep+1u} -0.5m)
 
-* Some mismatch samples at slow, -40 C stop with 'timestep too small' at a
-* PH2 or PH4 rise. xtrtol=3 and the default truncation tolerance only moved
-* those stops to other samples, at 20 to 50% more CPU (design notes).
-.option method=gear reltol=1e-3 xtrtol=7 klu rshunt=1e12
+* Under reltol 1e-3 one or two of the 16 mismatch samples stopped with
+* 'timestep too small' at a clock edge; xtrtol=3 and the default truncation
+* tolerance only moved those stops to other samples (design notes). 3e-4 runs
+* both stopped samples to their end at about 1.45 times the CPU.
+.option method=gear reltol=3e-4 xtrtol=7 klu rshunt=1e12
 
 .control
 set num_threads=1

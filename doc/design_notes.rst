@@ -498,6 +498,47 @@ fix. Figures in this table come from block or chain benches on the schematic.
        (development runs); 1e-4 stays at 1.08 V.
 
 
+Clock generator flow
+--------------------
+
+The clock generator is placed and routed by the kit's OpenROAD flow (make
+flow, flow/run.py) and timed at slow and fast with a 5% early and late derate
+on the 400 kHz CLK. The table gives the failures met on the way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The flow stopped in synthesis with 'stoi'.
+     - OpenROAD's Verilog reader reads dont_touch as an integer, and the RTL
+       gives it the string "true".
+     - flow/synth_attributes.tcl sets the kept cells' attribute to 1'b1
+       before synthesis, so the output stage is neither removed nor resized.
+   * - The kept output-stage cells had no supply.
+     - global_connect skips every dont_touch instance (ODB-0383).
+     - flow/pdn.tcl lifts the flag while the grid connects the supplies, and
+       run.py checks every routed cell's supply pins.
+   * - The power grid did not fit (PDN-0185).
+     - At 35% utilisation the core was 51 um wide, too narrow for the
+       platform's TopMetal1 straps.
+     - Utilisation is 25%.
+   * - Hold repair added 42 buffers (677 um2).
+     - A 1 ns clock uncertainty in the SDC applied to hold as well.
+     - The uncertainty is removed and the derate is the margin; one hold
+       buffer remains.
+
+The routed block is timed in one OpenROAD session per corner, with one
+corner's Liberty loaded: setup slack 748.740 ns at slow and 749.475 ns at
+fast, hold slack 0.298 ns at slow and 0.125 ns at fast, no route violation
+(flow bench, development run of 90cc5f0). The flow's own two-corner session
+agreed within 1 ps. The core is 3,429 um2 (cells 1,653 um2) and the die
+9,254 um2. The self-checking and reset benches also run on the routed
+netlist: no mismatch and no unknown output. One run at NUM_CORES=2 takes
+about 50 s of wall time and 55 to 63 s of CPU.
+
 2 Simulation time
 =================
 
