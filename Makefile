@@ -12,7 +12,7 @@ KIT_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.
 CONFIGS   = $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup syn cells layout flow flow-plot sim test pytest signoff crossings gmid clean
+.PHONY: all setup syn cells layout flow flow-plot area sim test pytest signoff crossings gmid clean
 
 all: syn cells layout
 
@@ -73,6 +73,14 @@ flow:
 
 flow-plot:
 	$(PYTHON) flow/plot_layout.py build/flow doc/plots/intac_clkgen_layout.png
+
+# The IP's area: the drawn demodulator, the routed clock generator's core and
+# an estimate of the undrawn blocks from their devices.
+area: layout
+	mkdir -p build/flow
+	$(PYTHON) flow/run.py > build/flow/area_run.log
+	$(PYTHON) tools/area_estimate.py --gds intac_demod=build/gds/intac_demod.gds \
+	  --clkgen $$(sed -n 's/^core_area_um2 = //p' build/flow/area_run.log)
 
 # ------------------------------------------------------------------------------
 # Simulation and sign-off

@@ -170,8 +170,9 @@ def main():
     for block, totals, estimate, measured in rows:
         used = measured if measured is not None else estimate
         total += used
+        shown = f"{measured:10.0f}" if measured is not None else f"{'-':>10s}"
         print(f"{block:18s} {totals['mim']:9.0f} {totals['rhigh']:9.0f} {totals['mos']:9.0f} "
-              f"{estimate:10.0f} {measured if measured is not None else float('nan'):10.0f}")
+              f"{estimate:10.0f} {shown}")
     total += args.clkgen
     print(f"{'intac_clkgen':18s} {'':9s} {'':9s} {'':9s} {'':10s} {args.clkgen:10.0f}")
     print(f"ip_area_um2 = {total:.0f}")
