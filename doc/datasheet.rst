@@ -171,12 +171,80 @@ ELECTRICAL_CHARACTERISTICS
 7 Typical characteristics
 =========================
 
-PLOTS
+The curves are drawn by tools/datasheet_plots.py (`make plots`) from the
+values of the sign-off run named under each plot, and each PNG names its
+generator and run in a text chunk.
+
+The chain's gain against frequency is shown at each corner, with the 200 Hz
+gain of the chain bench (transistor view of the clock generator) and the
+tones of the bw bench (co-simulation view), both on the extracted
+demodulator, and the first-order fit that sets the bandwidth figure.
+
+.. image:: plots/intac_gain_frequency.png
+   :width: 70%
+
+The input offset and ripple of the eight mismatch samples at slow and
+1.08 V are shown at both temperature ends, on the extracted demodulator.
+
+.. image:: plots/intac_offset_ripple.png
+   :width: 70%
+
+The noise estimate at tt is .noise of the bridge, the chopper and the gain
+stage folded with the read weight, plus the path resistors' term. It is an
+estimate, because ngspice has no periodic noise analysis.
+
+.. image:: plots/intac_noise_estimate.png
+   :width: 70%
+
+MODEL_NOISE_PLOT
 
 8 Clock generator
 =================
 
-CLOCK_GENERATOR
+The clock generator is synthesizable SystemVerilog (rtl/intac_clkgen.sv),
+mapped by Yosys to sg13g2_stdcell. Its state machine runs on both CLK edges
+with a Gray count per edge, and every flip-flop has an asynchronous reset.
+The output stage keeps kit cells by instance: four delay cells and an AND gate
+on each of CHA and CHB for the break-before-make gap, and one buffer on each
+phase output and on GRSTN. The chain benches simulate the synthesized netlist
+as the kit cells' transistors, and the long records use a co-simulation view
+in which Icarus runs the state machine and the output stage stays transistors.
+
+The logic checks are listed in the table. The Icarus benches compare every
+output with a reference model of the phase table at every CLK edge; the reset
+bench fails on any unknown output after reset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Check
+     - View
+     - Figure
+   * - Self-checking bench, 20 or more chopping periods
+     - RTL, synthesized netlist, routed netlist
+     - FIGURE_CLKGEN_BENCH
+   * - Reset bench, unknown outputs after reset
+     - RTL, synthesized netlist, routed netlist
+     - FIGURE_CLKGEN_RESET
+   * - Worst setup slack, slow and fast, 5% derate
+     - routed, one corner loaded at a time
+     - FIGURE_SETUP
+   * - Worst hold slack, slow and fast, 5% derate
+     - routed, one corner loaded at a time
+     - FIGURE_HOLD
+   * - Detailed-route violations
+     - routed
+     - FIGURE_ROUTE
+
+The block is placed and routed by the kit's stock OpenROAD flow (flow/,
+`make flow`) at 25% utilisation. Its core is 3,429 um2, of which the cells
+take 1,653 um2, and its die with the power ring 96.2 by 96.2 um. The worst
+setup path is PH4 from a falling-edge flip-flop against the 500 ns output
+budget; the worst hold path is the RSTN synchroniser at fast.
+
+.. image:: plots/intac_clkgen_layout.png
+   :width: 45%
 
 9 Error and noise model
 =======================
@@ -186,7 +254,53 @@ MODEL
 10 Layout and area
 ==================
 
-LAYOUT
+The demodulator and its gate driver are drawn by layout/intac_demod.py from
+the kit's PCells, DRC clean and LVS matched (signoff/demod.toml). The 76 path
+capacitor units of 1 pF lie in one 12 by 10 common-centroid array with a ring
+of 44 dummy units. The eight line resistors are interleaved straight rhigh
+segments, the eight switches stand in one row and the eight drivers in one
+row beneath them. Each P and N pair of output runs lies between VSS shields.
+
+.. image:: plots/intac_demod_layout.png
+   :width: 70%
+
+The area table gives the drawn and routed blocks as measured and the other
+blocks as an estimate (`make area`, tools/area_estimate.py). Each undrawn
+device is grown by the spacing that the drawn blocks needed around the same
+kind of device, and each undrawn block is scaled by the drawn demodulator's
+ratio of drawn area to device area (2.59), which holds dummies, wells, taps
+and wiring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Block
+     - Area (um2)
+     - Source
+   * - intac_demod, with eight intac_bootdrv
+     - 148,691
+     - drawn, 420.0 by 354.0 um
+   * - intac_bootdrv, each
+     - 432
+     - drawn, 29.0 by 14.9 um
+   * - intac_clkgen
+     - 3,429
+     - routed core, OpenROAD flow
+   * - intac_gainstage with intac_ota
+     - 141,214
+     - estimate; two 8 pF Cin, the 8 pF CMFB averager, six rhigh of the DC
+       feedback element and two of the averager
+   * - intac_bias
+     - 8,000
+     - estimate
+   * - intac_chopper with four drivers
+     - 3,523
+     - estimate
+   * - INTAC
+     - 304,856 (0.30 mm2)
+     - sum, about twice the architecture's 0.15 mm2 budget, which counted
+       the capacitors only
 
 11 Rows not met
 ===============
