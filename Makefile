@@ -112,6 +112,43 @@ crossings: setup syn cells layout
 .PHONY: crossing-runs
 crossing-runs: $(CROSSING_LOGS)
 
+# ------------------------------------------------------------------------------
+# Model records (outside CI)
+# ------------------------------------------------------------------------------
+
+# Each long record takes the parameters that the model bench writes at tt.
+# The records write their tables into build/model/ and print their figures.
+MODEL_RUN    = build/model/tt
+MODEL_PARAMS = $(MODEL_RUN)/spec/model/tt/model_params.json
+MODEL_INPUTS = $(wildcard model/*.py spice/*.sp meas/*.py benches/include/*.sp) \
+               build/syn/intac_clkgen.sp build/syn/intac_clkgen_cosim.sp $(GDS)
+
+.PHONY: model-params model-noise model-ripple model-mismatch model-records
+
+$(MODEL_PARAMS): $(MODEL_INPUTS)
+	rm -rf $(MODEL_RUN)
+	signoff sim signoff/intac.toml model --corner tt --out $(MODEL_RUN)
+	test -f $@
+
+model-params: setup syn cells layout $(MODEL_PARAMS)
+
+model-noise: model-params
+	@mkdir -p build/model
+	$(PYTHON) -m model noise --params $(MODEL_PARAMS) --out build/model/noise_density.csv \
+	  > build/model/noise.txt; status=$$?; cat build/model/noise.txt; exit $$status
+
+model-ripple: model-params
+	@mkdir -p build/model
+	$(PYTHON) -m model ripple --params $(MODEL_PARAMS) --out build/model/ripple.csv \
+	  > build/model/ripple.txt; status=$$?; cat build/model/ripple.txt; exit $$status
+
+model-mismatch: model-params
+	@mkdir -p build/model
+	$(PYTHON) -m model mismatch --params $(MODEL_PARAMS) --out build/model/mismatch.csv \
+	  > build/model/mismatch.txt; status=$$?; cat build/model/mismatch.txt; exit $$status
+
+model-records: model-noise model-ripple model-mismatch
+
 gmid: setup
 	$(PYTHON) sizing/gmid_sweep.py
 

@@ -264,7 +264,7 @@ def pair_gains(time, vin, outputs, window=PASSBAND_WINDOW):
 def model_passband(params):
     time, vin, outputs = chain.sine_record(params, PASSBAND_AMPLITUDE, PASSBAND_FREQUENCY,
                                            PASSBAND_STOP, RECORD_STEP, GRSTN_RISE,
-                                           PASSBAND_START_LAG / 2)
+                                           PASSBAND_START_LAG)
     return pair_gains(time, vin, outputs)
 
 
@@ -300,7 +300,7 @@ def run(folder, header, netlist, corner, vdd, temp):
     texts = {
         "passband": decks.PASSBAND.format(
             title="INTAC model bench, chain passband record", cosim=folder / "cosim.sp",
-            trst=f"{RESET_RELEASE:g}", icd=f"{PASSBAND_START_LAG / 2:g}",
+            trst=f"{RESET_RELEASE:g}", icd=f"{PASSBAND_START_LAG:g}",
             half_amplitude=f"{PASSBAND_AMPLITUDE / 2:g}", frequency=f"{PASSBAND_FREQUENCY:g}",
             stop=f"{PASSBAND_STOP:g}", stop_check=f"{PASSBAND_STOP * 0.99975:g}", **common),
         "gainstage": decks.GAINSTAGE.format(

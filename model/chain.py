@@ -230,9 +230,14 @@ def period_map(params, samples=16, draw=None):
 # Records
 # ------------------------------------------------------------------------------
 
-def start_state(lag=0.0):
-    """Gain stage at rest; pair A and pair B capacitors started at +/- lag."""
+def start_state(lag=0.0, offset=0.0):
+    """Gain stage at rest with its OTA offset settled; pair A and B capacitors at +/- lag.
+
+    At rest the DC feedback element has taken up the OTA's offset, so the
+    offset leaves the stage with unity gain.
+    """
     state = np.zeros(STATES)
+    state[[SETTLE_OTA, TAIL_OTA, DROOP_OTA]] = offset
     state[CAPS_P] = [lag, lag, -lag, -lag]
     state[CAPS_N] = [-lag, -lag, lag, lag]
     state[ONE] = 1
@@ -272,7 +277,7 @@ def record(params, source, periods, samples, begin=0.0, start=None, draw=None):
         return source(begin + np.arange(count)[:, None] * CHOP_PERIOD + period.middles[None, :])
 
     ota = np.full((periods, samples), params.offset) if params.offset else None
-    start = start_state() if start is None else start
+    start = start_state(offset=params.offset) if start is None else start
     outputs, _ = run(period, start, vin, ota, periods)
     times = begin + np.arange(periods * samples) * CHOP_PERIOD / samples
     return times, outputs.reshape(-1, 2)
@@ -290,7 +295,8 @@ def sine_record(params, amplitude, frequency, stop, step, begin, lag, draw=None)
     def source(moments):
         return amplitude * np.sin(2 * np.pi * frequency * moments)
 
-    chopped, flat = record(params, source, periods, samples, begin, start_state(lag), draw)
+    chopped, flat = record(params, source, periods, samples, begin,
+                           start_state(lag, params.offset), draw)
     times = np.arange(int(round(stop / step)) + 1) * step
     result = np.zeros((len(times), 2))
     before = times < begin - 1e-12

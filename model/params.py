@@ -27,7 +27,8 @@ GRSTN_RISE = 17.5e-6
 # ------------------------------------------------------------------------------
 
 # The record of benches/chain.sp: a 200 Hz sine of 5 mV peak from t = 0,
-# path capacitors started at the settled lag, fitted over the last 0.2 ms.
+# each path capacitor started at the settled lag (icd), fitted over the last
+# 0.2 ms.
 PASSBAND_FREQUENCY = 200.0
 PASSBAND_AMPLITUDE = 5e-3
 PASSBAND_START_LAG = -10e-3
