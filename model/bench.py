@@ -317,20 +317,15 @@ def run(folder, header, netlist, corner, vdd, temp):
                                     **common),
     }
 
-    # The long chain record runs beside the block benches, two runs at a time.
-    jobs = {"passband": start(folder, "passband", texts["passband"])}
+    # one run at a time, the block benches first
     logs = {}
     cpu = {}
     failures = []
-    for name in ("gainstage", "drive", "noise", "clock"):
+    for name in ("gainstage", "drive", "noise", "clock", "passband"):
         try:
             logs[name], cpu[name] = finish(folder, name, start(folder, name, texts[name]))
         except BenchError as error:
             failures.append(str(error))
-    try:
-        logs["passband"], cpu["passband"] = finish(folder, "passband", jobs["passband"])
-    except BenchError as error:
-        failures.append(str(error))
     if failures:
         raise BenchError("; ".join(failures))
     return evaluate(folder, netlist, logs, cpu, corner, vdd, temp)

@@ -10,6 +10,8 @@ import time
 
 import numpy as np
 
+from scipy import signal
+
 from meas.chopper import ripple_peak
 
 from . import chain, noise
@@ -62,26 +64,51 @@ def dc_gain(params, sample=None):
     return chain.steady(params, vin=1e-3, draw=sample, offset=0.0).mean(axis=0) / 1e-3
 
 
-def noise_record(params, seconds, segment_seconds, generator):
-    """Input-referred density of the chopped chain and of the OTA input itself."""
+def modes(period):
+    """Eigenvectors of the period map, refused when they are near dependent."""
+    values, vectors = np.linalg.eig(period.phi)
+    if np.linalg.cond(vectors) > 1e9:
+        raise ValueError("the period map has near-dependent modes; use chain.run")
+    return values, vectors, np.linalg.inv(vectors)
+
+
+def noise_record(params, seconds, segment_seconds, generator, chunk=250_000):
+    """Input-referred density of the chopped chain and of the OTA input itself.
+
+    Pair A is averaged over each period. The period map is run mode by mode,
+    each mode a first-order recursion, so a record of minutes takes seconds.
+    """
     period = chain.period_map(params, CELLS)
     periods = int(round(seconds / CHOP_PERIOD))
-    ota = noise.ota_input(periods, CELLS, params, generator, offset=0.0)
     gain = dc_gain(params)[0]
-
-    # pair A, averaged over each period
-    mean_h = period.h[:, 0].mean(axis=0)
+    values, vectors, inverse = modes(period)
+    mean_h = period.h[:, 0].mean(axis=0) @ vectors
     mean_d = period.d_ota[:, 0].mean(axis=0)
-    state = chain.start_state()
+    drive = inverse @ period.b_ota
+    slow = noise.flicker(periods, 1 / CHOP_PERIOD, params.white_nv, params.flicker_corner_hz,
+                         generator)
+
+    modal = inverse @ chain.start_state()
     output = np.zeros(periods)
-    for count in range(periods):
-        output[count] = mean_h @ state + mean_d @ ota[count]
-        state = period.phi @ state + period.b_ota @ ota[count]
+    plain = np.zeros(periods)
+    for begin in range(0, periods, chunk):
+        count = min(chunk, periods - begin)
+        ota = slow[begin:begin + count, None] + noise.white((count, CELLS), CHOP_PERIOD / CELLS,
+                                                            params.white_nv, generator)
+        inputs = drive @ ota.T
+        trace = np.zeros((len(values), count), dtype=complex)
+        for mode, value in enumerate(values):
+            filtered, _ = signal.lfilter([1.0], [1.0, -value], inputs[mode], zi=[value * modal[mode]])
+            trace[mode, 0] = modal[mode]
+            trace[mode, 1:] = filtered[:-1]
+            modal[mode] = filtered[-1]
+        output[begin:begin + count] = np.real(mean_h @ trace) + ota @ mean_d
+        plain[begin:begin + count] = ota.mean(axis=1)
 
     frequencies = np.logspace(-1, 4, 51)
     segment = int(round(segment_seconds / CHOP_PERIOD))
     chopped = noise.density(output / gain, 1 / CHOP_PERIOD, segment, frequencies)
-    unchopped = noise.density(ota.mean(axis=1), 1 / CHOP_PERIOD, segment, frequencies)
+    unchopped = noise.density(plain, 1 / CHOP_PERIOD, segment, frequencies)
     return frequencies, chopped, unchopped
 
 
@@ -145,7 +172,7 @@ def report(lines, path):
 
 
 def noise_command(arguments):
-    options = parse(arguments, "noise", {"seconds": 40.0, "segment": 10.5})
+    options = parse(arguments, "noise", {"seconds": 100.0, "segment": 50.0})
     params = Params.load(options.params)
     began = time.process_time()
     frequencies, chopped, unchopped = noise_record(params, options.seconds, options.segment,
@@ -160,9 +187,14 @@ def noise_command(arguments):
     plain_corner, plain_floor = noise.corner(frequencies, unchopped)
     at = {f: np.interp(np.log10(f), np.log10(frequencies), chopped) * 1e9 for f in (0.1, 1, 1e3)}
     at_plain = {f: np.interp(np.log10(f), np.log10(frequencies), unchopped) * 1e9 for f in (0.1, 1, 1e3)}
+    if np.isnan(chopped_corner):
+        chopped_line = (f"chopped_corner_hz: none, the density stays within 3 dB of its floor "
+                        f"down to {frequencies[0]:g} Hz")
+    else:
+        chopped_line = f"chopped_corner_hz = {chopped_corner:.4g}"
     report([f"corner = {params.corner}, record = {options.seconds:g} s, seed = {options.seed}",
             f"chopped_floor_nv = {chopped_floor * 1e9:.4g}",
-            f"chopped_corner_hz = {chopped_corner:.4g}",
+            chopped_line,
             f"unchopped_floor_nv = {plain_floor * 1e9:.4g}",
             f"unchopped_corner_hz = {plain_corner:.4g}",
             "chopped_nv at 0.1, 1, 1000 Hz = " + ", ".join(f"{value:.4g}" for value in at.values()),

@@ -6,6 +6,7 @@ import math
 
 import numpy as np
 import pytest
+from scipy.linalg import expm
 
 from meas import bandwidth
 from meas.records import RecordError
@@ -94,6 +95,19 @@ def test_unpaired_charge_gives_offset_of_its_sign():
         zero = chain.steady(params, vin=0.0, draw=sample).mean(axis=0)
         assert np.sign(zero[0]) == sign
         assert abs(zero[1]) < 1e-12
+
+
+def test_ota_input_sees_noise_gain_above_the_corner_and_unity_below():
+    params = ideal(gain=80.0, droop_tau=1e-3, settle_tau=0.1e-6)
+    op_row, on_row = chain.line_voltages(params)
+    settled = chain.steady_state(params, offset=10e-3)
+    assert op_row @ settled - on_row @ settled == pytest.approx(10e-3, rel=1e-6)
+    # 10 us after a 1 mV step, the high-pass (1 ms) has barely acted
+    state = chain.start_state()
+    state[chain.OTA_INPUT] = 1e-3
+    matrix = chain.system_matrix(params, chain.paths_of(params), None)
+    after = expm(matrix * 10e-6) @ state
+    assert op_row @ after - on_row @ after == pytest.approx(81e-3 * math.exp(-0.01), rel=2e-3)
 
 
 def test_gain_stage_settles_to_its_gain():
