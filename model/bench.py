@@ -279,9 +279,9 @@ def transistor_passband(folder):
 def offset_ripple(params):
     """Input-referred offset and peak ripple of the settled chain at Vin = 0."""
     gain = chain.steady(params, vin=1e-3).mean(axis=0) / 1e-3
-    zero = chain.steady(params, vin=0.0)
+    zero = chain.steady(params, vin=0.0, samples=64)
     offsets = zero.mean(axis=0) / gain
-    ripples = (zero - zero.mean(axis=0)).__abs__().max(axis=0) / np.abs(gain)
+    ripples = np.abs(zero - zero.mean(axis=0)).max(axis=0) / np.abs(gain)
     return offsets, ripples, gain
 
 
@@ -340,7 +340,7 @@ def evaluate(folder, netlist, logs, cpu, corner, vdd, temp):
         drive = {name: printed(logs["drive"], name, "drive")
                  for name in ("ron_high_ohm", "ron_low_ohm", "boost_high_fc", "boost_low_fc",
                               "inject_high_fc", "inject_low_fc", "unit_pf", "segment_kohm")}
-        caps, units, segments = path_capacitors(netlist, drive["unit_pf"] * 1e-12)
+        caps, _, segments = path_capacitors(netlist, drive["unit_pf"] * 1e-12)
         transistor = transistor_passband(folder)
     except RecordError as error:
         raise BenchError(str(error)) from error
@@ -355,8 +355,8 @@ def evaluate(folder, netlist, logs, cpu, corner, vdd, temp):
         path_caps_p=caps[0], path_caps_n=caps[1],
         inject_fc=0.5 * (drive["inject_high_fc"] + drive["inject_low_fc"]),
         boost_fc=0.5 * (drive["boost_high_fc"] + drive["boost_low_fc"]),
-        inject_mismatch_fc=abs(drive["inject_high_fc"] - drive["inject_low_fc"]),
-        boost_mismatch_fc=abs(drive["boost_high_fc"] - drive["boost_low_fc"]),
+        inject_swing_fc=abs(drive["inject_high_fc"] - drive["inject_low_fc"]),
+        boost_swing_fc=abs(drive["boost_high_fc"] - drive["boost_low_fc"]),
         rise_lag=clock["rise_lag"], fall_lag=clock["fall_lag"], chop_delay=clock["chop_delay"])
     params.save(folder / "model_params.json")
 
@@ -381,7 +381,7 @@ def evaluate(folder, netlist, logs, cpu, corner, vdd, temp):
         "settle_ns": stage["settle_tau"] * 1e9,
         "tail_us": stage["tail_tau"] * 1e6,
         "tail_pct": stage["tail"] * 100,
-        "droop_ms": stage["droop_tau"] * 1e3,
+        "droop_hz": 1 / (2 * np.pi * stage["droop_tau"]),
         "zo_kohm": stage["zo"] / 1e3,
         "ron_kohm": params.ron / 1e3,
         "rhigh_kohm": params.rhigh / 1e3,

@@ -317,6 +317,11 @@ xdut inp inn outap outan outbp outbn clk rstn ibias vdda vddd 0 intac_top_cosim
 vsigp inp bp sin(0  {half_amplitude} {frequency})
 vsign inn bn sin(0 -{half_amplitude} {frequency})
 
+* At tt this record stopped at 152.5 us with 'timestep too small' at bp.
+* With a breakpoint 50 ps into every clock edge, as include/dut_transistor.sp
+* places for the transistor view, it ran to its end.
+vclkmark clkmark 0 pulse(0 0 50p 100p 100p 1.2499u 2.5u)
+
 .option method=gear reltol=1e-3 xtrtol=7 klu rshunt=1e12
 
 .control

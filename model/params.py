@@ -69,8 +69,8 @@ class Params:
     path_caps_n: tuple = (10e-12, 10e-12, 10e-12, 10e-12)
     inject_fc: float = 0.5              # turn-off charge into the path capacitor
     boost_fc: float = 0.5               # charge drawn from the bus per firing
-    inject_mismatch_fc: float = 0.0
-    boost_mismatch_fc: float = 0.0
+    inject_swing_fc: float = 0.0        # difference between the ends of the swing
+    boost_swing_fc: float = 0.0
 
     # clock generator, edge delays after the CLK edge of the phase table
     gap: float = HALF_CLOCK             # h0, no path connected

@@ -5,7 +5,6 @@
 import argparse
 import dataclasses
 import pathlib
-import sys
 import time
 
 import numpy as np
@@ -19,6 +18,7 @@ from .params import CHOP_PERIOD, PATHS, Params
 
 SEED = 20261222
 CELLS = 16
+RIPPLE_SAMPLES = 64
 
 # ------------------------------------------------------------------------------
 # Mismatch of one sample
@@ -113,26 +113,43 @@ def noise_record(params, seconds, segment_seconds, generator, chunk=250_000):
 
 
 def ripple_record(params, seconds, generator, chunk_seconds=1.0):
-    """Offset and ripple of each chunk of a long Vin = 0 record with OTA noise."""
-    period = chain.period_map(params, CELLS)
+    """Offset and ripple of each chunk of a long Vin = 0 record with OTA noise.
+
+    The record is run a chunk at a time. The ripple of the whole record is
+    the synchronous average of every period less the linear trend of the
+    period means, as meas.chopper.ripple_peak takes it.
+    """
+    period = chain.period_map(params, RIPPLE_SAMPLES)
     periods = int(round(seconds / CHOP_PERIOD))
     per_chunk = int(round(chunk_seconds / CHOP_PERIOD))
-    ota = noise.ota_input(periods, CELLS, params, generator)
     gain = dc_gain(params)
-    zero = np.zeros(period.b_input.shape[1])
+    slow = noise.flicker(periods, 1 / CHOP_PERIOD, params.white_nv, params.flicker_corner_hz,
+                         generator)
+    inputs = period.b_input.shape[1]
 
-    start = chain.steady_state(params, offset=params.offset)
-    outputs, _ = chain.run(period, start, lambda count: np.zeros((count, len(zero))), ota, periods)
+    state = chain.steady_state(params, offset=params.offset)
     chunks = []
+    means = np.zeros((periods, 2))
+    total = np.zeros((RIPPLE_SAMPLES, 2))
     for begin in range(0, periods, per_chunk):
-        block = outputs[begin:begin + per_chunk]
-        row = []
-        for pair in range(2):
-            flat = block[:, :, pair].reshape(-1) / gain[pair]
-            row.append((flat.mean(), ripple_peak(flat, CELLS, len(block))))
-        chunks.append(row)
-    whole = [ripple_peak(outputs[:, :, pair].reshape(-1) / gain[pair], CELLS, periods)
-             for pair in range(2)]
+        count = min(per_chunk, periods - begin)
+        ota = params.offset + slow[begin:begin + count, None] + noise.white(
+            (count, RIPPLE_SAMPLES), CHOP_PERIOD / RIPPLE_SAMPLES, params.white_nv, generator)
+        outputs, states = chain.run(period, state, lambda rows: np.zeros((rows, inputs)), ota, count)
+        state = states[-1]
+        outputs = outputs / gain
+        means[begin:begin + count] = outputs.mean(axis=1)
+        total += outputs.sum(axis=0)
+        chunks.append([(outputs[:, :, pair].mean(),
+                        ripple_peak(outputs[:, :, pair].reshape(-1), RIPPLE_SAMPLES, count))
+                       for pair in range(2)])
+
+    whole = []
+    index = np.arange(periods)
+    for pair in range(2):
+        slope, _ = np.polyfit(index, means[:, pair], 1)
+        average = total[:, pair] / periods - slope * (index.mean() + np.arange(RIPPLE_SAMPLES) / RIPPLE_SAMPLES)
+        whole.append(float(np.max(np.abs(average - average.mean()))))
     return np.array(chunks), whole
 
 
@@ -184,7 +201,6 @@ def noise_command(arguments):
         for row in zip(frequencies, chopped * 1e9, unchopped * 1e9):
             handle.write(f"{row[0]:.6g},{row[1]:.6g},{row[2]:.6g}\n")
     chopped_corner, chopped_floor = noise.corner(frequencies, chopped)
-    plain_corner, plain_floor = noise.corner(frequencies, unchopped)
     at = {f: np.interp(np.log10(f), np.log10(frequencies), chopped) * 1e9 for f in (0.1, 1, 1e3)}
     at_plain = {f: np.interp(np.log10(f), np.log10(frequencies), unchopped) * 1e9 for f in (0.1, 1, 1e3)}
     if np.isnan(chopped_corner):
@@ -195,8 +211,8 @@ def noise_command(arguments):
     report([f"corner = {params.corner}, record = {options.seconds:g} s, seed = {options.seed}",
             f"chopped_floor_nv = {chopped_floor * 1e9:.4g}",
             chopped_line,
-            f"unchopped_floor_nv = {plain_floor * 1e9:.4g}",
-            f"unchopped_corner_hz = {plain_corner:.4g}",
+            f"ota_white_nv = {params.white_nv:.4g}, ota_flicker_corner_hz = "
+            f"{params.flicker_corner_hz:.4g} (the bench's .noise fit)",
             "chopped_nv at 0.1, 1, 1000 Hz = " + ", ".join(f"{value:.4g}" for value in at.values()),
             "unchopped_nv at 0.1, 1, 1000 Hz = " + ", ".join(f"{value:.4g}" for value in at_plain.values()),
             f"cpu_s = {cpu:.1f}",
@@ -249,7 +265,3 @@ def mismatch_command(arguments):
 
 
 COMMANDS = {"noise": noise_command, "ripple": ripple_command, "mismatch": mismatch_command}
-
-
-if __name__ == "__main__":
-    sys.exit(noise_command(sys.argv[1:]))
