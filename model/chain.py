@@ -247,8 +247,8 @@ def start_state(lag=0.0, offset=0.0):
 def run(period, start, vin, ota, periods):
     """Pair outputs at every sample of `periods` periods.
 
-    vin(times) gives the input at the segment middles of each period (one row
-    a period); ota is (periods, samples) of OTA input, or None. Returns the
+    vin(count) gives the input of every segment of `count` periods (one row a
+    period); ota is (periods, samples) of OTA input, or None. Returns the
     outputs (periods, samples, 2) and the state at each period start.
     """
     state = np.array(start, dtype=float)
