@@ -10,7 +10,7 @@ import subprocess
 import sys
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, nnls
 
 from meas import edges, sine
 from meas.figures import worst_two_sided
@@ -169,9 +169,13 @@ def noise_figures(path):
     inside = (frequency >= NOISE_FIT[0]) & (frequency <= NOISE_FIT[1])
     power = density[inside] ** 2
     basis = np.column_stack([np.ones(inside.sum()), 1 / frequency[inside]])
-    (white, flicker), *_ = np.linalg.lstsq(basis / power[:, None], np.ones(inside.sum()), rcond=None)
-    if white <= 0 or flicker <= 0:
-        raise BenchError("noise density does not fit a white floor with a 1/f rise")
+
+    # Both terms are held non-negative, because a stage with unequal halves
+    # shows a bump near its closed-loop bandwidth that a free fit answers
+    # with a negative 1/f term.
+    (white, flicker), _ = nnls(basis / power[:, None], np.ones(inside.sum()))
+    if white <= 0:
+        raise BenchError("noise density shows no white floor")
     return {"white_nv": float(np.sqrt(white) * 1e9), "flicker_corner_hz": float(flicker / white),
             "density_50k_nv": float(np.interp(50e3, frequency, density) * 1e9)}
 

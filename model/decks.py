@@ -19,9 +19,9 @@ PREAMBLE = """\
 # Bridge and held chopper as in benches/gainstage_tran.sp: two series sources
 # swap sign every half period, so the gain stage sees a +/-5 mV square wave
 # with 5 ns edges through 200 ohm switches. The outputs carry only their wire
-# loads, because the line resistance enters the model through R_line. A
-# current step of +/-idrive into the outputs in the second half of the record
-# reads Zo within the quarter in which the path sees it.
+# loads, because the line resistance enters the model through R_line. After
+# the square wave, a +/-100 nA square-wave current into the outputs reads Zo
+# over the part of each quarter that a path sees.
 GAINSTAGE = PREAMBLE + """\
 .include {root}/spice/intac_ota.sp
 .include {root}/spice/intac_gainstage.sp
