@@ -907,3 +907,168 @@ signoff/pending; the others are weaknesses found here that no row judges yet.
 * The transistor view's dependence on reltol 1e-4 came from clock edges whose
   breakpoint ngspice's pulse source loses (section 1). The chain at the low
   supply still needs 1e-4 in its supply ramp, for a cause not traced.
+
+5 Error and noise model
+=======================
+
+The model (model/) writes the chain as its equations: the chopper's sign,
+the gain stage's gain with a settling pole and tail and its droop, and for
+each of the eight paths the exact exponential charge of its capacitor through
+R_line over its connected window, with injection and boost charge per firing,
+path and switch mismatch, the OTA's offset and noise, and the clock skew. Its
+command bench (model, `python3 -m model bench`) takes the parameters from
+five block runs at the corner, then compares the model's 200 Hz gain with a
+0.4 ms co-simulated chain record with the chain bench's stimulus and fit
+window:
+
+* a chopped +/-5 mV square wave into the gain stage, then a +/-100 nA square
+  wave for Zo;
+* the extracted driver and switch, for Ron, boost and injection charge, with
+  one cap_cmim unit and one rhigh segment;
+* .noise of the gain stage, fitted from 10 kHz to 1 MHz as white plus 1/f;
+* the clock generator's transistor view over one period after GRSTN;
+* the path capacitors counted from the extracted demodulator with its
+  extracted capacitance.
+
+The table gives the comparison at each corner (model bench, development runs
+of the model branch at 8deba00, the extracted demodulator; gains in dB, pair
+A and pair B).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 20 14 12 10 12
+
+   * - Corner
+     - Model
+     - Transistors
+     - gain_error_db
+     - bw (kHz)
+     - Q
+     - CPU (s)
+   * - tt
+     - 37.996 / 37.988
+     - 38.004 / 37.987
+     - 0.008
+     - 2.53
+     - 9.9
+     - 213
+   * - slow
+     - 37.563 / 37.556
+     - 37.594 / 37.574
+     - 0.031
+     - 1.65
+     - 15.1
+     - 205
+   * - fast
+     - 38.005 / 37.994
+     - 37.985 / 37.979
+     - 0.020
+     - 3.96
+     - 6.3
+     - 213
+
+The parameters at tt, slow and fast: stage gain 79.7, 80.1 and 80.4; Zo in
+the path window 116, 99 and 132 kohm (the architecture's estimate was 170);
+switch Ron 2.7, 5.9 and 2.5 kohm; line rhigh 1012, 1471 and 663 kohm; path
+capacitor 10.45, 11.45 and 9.45 pF; injection -2.1, -1.7 and -2.4 fC and
+boost charge 6.7, 5.5 and 11.2 fC per firing; OTA white noise 10.5, 8.9 and
+11.6 nV/rtHz with a 1/f corner of 45, 46 and 52 kHz; chopper phase skew
+0.15, 0.28 and 0.10 ns. The co-simulated chain costs about 7.5 CPU s per
+20 us period at slow, measured before the record length was fixed.
+
+The model's tests check its equations against closed forms: the baseband
+corner 1/(2 pi N R C) within 1% (also with the h0 gap), the unchopped
+bandpass Q = pi N R C f_ch within 1%, the offset cancelled by unequal paired
+capacitors in both orders, the injection's sign, the OTA's noise gain and
+the gain stage's step. Fourteen mutations were each tried once on a scratch
+copy and each made a test fail: a factor of 2 in the baseband corner, in Q,
+in the path charge rate, in the OTA's noise gain and in the white and 1/f
+powers; a swapped sign in the charge exponent, the decay, the chopper, the
+OTA droop and the injection; pair A read as a sum; the N line given the P
+sign; and the h0 gap counted twice. The two OTA mutations were missed by the
+first tests, and a test of the noise gain above and below the 1/f corner was
+added for them.
+
+Failures met while building it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A one-pole fit of the gain stage left 0.9% rms residual.
+     - The stage settles with a slow tail (0.5% at 1.6 to 2.5 us at tt and
+       slow, 2.5% at 8 us at fast).
+     - A tail pole is added and only h1 to h3, the part a path sees, is
+       fitted; the residual is 0.01 to 0.02%.
+   * - The model's gain read 0.48 dB off at tt once the OTA offset (-5 mV)
+       was included.
+     - The offset was stepped in at GRSTN and amplified by A + 1, a start
+       transient inside the fit window.
+     - The stage starts with the offset taken up by the DC feedback element.
+   * - The .noise fit from 1 kHz gave a 93 kHz 1/f corner, and the fault's
+       uneven stage made the fit negative and stopped the bench.
+     - The DC feedback element raises the density below a few kHz, and the
+       one-sided Cfb adds a bump near 100 kHz.
+     - The fit runs from 10 kHz to 1 MHz with both terms held non-negative.
+   * - The passband record at tt stopped at 152.5 us with 'timestep too
+       small' at bp.
+     - The co-simulated record has no breakpoint at the clock edges.
+     - A source with a breakpoint 50 ps into every clock edge, as in the
+       transistor view (204 s); reltol 3e-4 also ran (249 s).
+   * - A 10 s noise record had no Welch bin near 0.1 Hz.
+     - 10 s segments.
+     - 100 s with 50 s segments, run mode by mode through the period map.
+
+The long records run outside CI as make targets from the parameters of a
+model bench run at tt (`make model-records`, seed 20261222, run on the
+working tree of the merge of the model, one core each). Their results:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 15 15
+
+   * - Record
+     - Result
+     - Length
+     - CPU
+   * - make model-noise
+     - Chopped input-referred density 15.7, 16.1 and 15.5 nV/rtHz at 0.1, 1
+       and 1000 Hz, within 3 dB of its 16.5 nV/rtHz floor down to 0.1 Hz, so
+       the 1/f corner after chopping lies below 0.1 Hz; unchopped 4353, 1861
+       and 71 nV/rtHz at the same frequencies. The lowest bins rest on few
+       segments (about +/-50%).
+     - 100 s
+     - 5.2 s
+   * - make model-ripple
+     - Ripple 7.03 uV on both pairs over the record and at most 7.03 uV in
+       any second; the offset of each second lies between -0.017 and
+       +0.037 uV.
+     - 10 s
+     - 18.3 s
+   * - make model-mismatch
+     - 1000 draws: offset sigma 0.66 uV, worst 2.0 uV, none over 30 uV;
+       ripple median 7.1 uV, worst 7.5 uV, none over 10 uV and every draw
+       over the 2 uV stretch.
+     - 1000 draws
+     - 8.8 s
+
+A 10 s record takes 18.3 CPU s on one core. The mismatch draws use the kit's
+mismatch figures for the cap_cmim area term and the sg13_lv NMOS threshold
+and mobility, and the OTA input pair only; skew mismatch is not drawn.
+
+The model's ripple reads high: 7.0, 5.3 and 13.2 uV at tt, slow and fast in
+the bench, against 3.7 to 4.2 uV in the transistor offset bench at slow. The
+model applies the whole boost charge at connect, while the drawn driver
+spreads part of it over the window; no row compares the model's ripple with
+the transistors, and this difference is open.
+
+The planted circuit fault gainstage_cfb_one_side.patch draws the N-side Cfb
+8 by 16 um instead of 8 by 8 um, so the differential gain falls 3.4 dB. The
+project's own row model_passband holds the model's gain to the
+specification's 38 +/- 1 dB and catches it: 34.79, 34.41 and 34.66 dB at tt,
+slow and fast (development runs on a patched copy). model_gain still holds
+under the fault (0.013, 0.028 and 0.028 dB), because the model follows the
+faulty stage too.
