@@ -34,10 +34,10 @@ INTAC chain, input offset and ripple
 vsigp inp bp pwl(0 0 {tstep} 0 {tstep+1u} 0.5m)
 vsign inn bn pwl(0 0 {tstep} 0 {tstep+1u} -0.5m)
 
-* Under reltol 1e-3 one or two of the 16 mismatch samples stopped with
-* 'timestep too small' at a clock edge; xtrtol=3 and the default truncation
-* tolerance only moved those stops to other samples (design notes). 3e-4 runs
-* both stopped samples to their end at about 1.45 times the CPU.
+* Under reltol 1e-3 with 10 fF on the bridge nodes one or two of the 16
+* samples stopped with 'timestep too small' at a clock edge, and 3e-4 or 1 pF
+* alone each left one stop (design notes). Together they run every sample.
+.param cbridge=1p
 .option method=gear reltol=3e-4 xtrtol=7 klu rshunt=1e12
 
 .control

@@ -481,6 +481,23 @@ fix. Figures in this table come from block or chain benches on the schematic.
        full value 14 of 16 samples run to their end, as with half; -40 C
        sample 5 now stops at 467.5 us (a chopper edge) and 85 C sample 4 at
        258.75 us (a PH1 rise), so the stops stay listed.
+   * - Under reltol 1e-3, -40 C sample 5 of the offset bench stopped at
+       467.5 us and 85 C sample 4 at 258.75 us with 'timestep too small' at
+       bp (CI run of 4b19927). Under reltol 3e-4 both ran to their end and
+       85 C sample 2 stopped at 542.5 us, at bp (development run, 80 CPU
+       minutes). With 1 pF on each bridge node and reltol 1e-3, 85 C sample
+       4 still stopped at 258.75 us (development run, 58 CPU minutes).
+     - The bridge nodes bp and bn carried 10 fF of wiring, so with the
+       1 kohm bridge source their time constant was 10 ps, and the solver
+       failed at clock edges where the chopper's current steps into them.
+       Which of the two settings a stop needs was not traced further.
+     - The offset bench sets 1 pF on each bridge node (the sensor's pads,
+       bond wires and wiring) and runs at reltol 3e-4: all 16 samples ran
+       to their end, offset 0.17 to 1.56 uV at -40 C and 0.15 to 0.83 uV at
+       85 C, ripple 3.70 to 4.07 and 4.16 to 4.34 uV (development run, 86.9
+       CPU minutes). The fixture keeps 10 fF for the other chain benches,
+       because the transistor-view chain stopped at bp in its first
+       microsecond at tt and slow with 1 pF.
    * - Ripple rose from 0.84 to 1.52 uV on the schematic to 3.65 to 4.20 uV
        on the extracted demodulator (slow, development runs).
      - The drawn driver draws 6.8 fC per firing from the path capacitor at
@@ -883,10 +900,6 @@ loops and noise benches again.
 The items below that a row or part of the specification covers stand in
 signoff/pending; the others are weaknesses found here that no row judges yet.
 
-* Offset samples at slow. The transistor-view chain at slow now runs to its
-  end, but in each run of the 16 co-simulated offset samples one or two at
-  -40 C stop at a PH2 or PH4 rise with 'timestep too small' (section 1), so
-  offset and ripple stay listed.
 * Start-up of the reset state (no row). From a cold start the OTA inputs
   leave reset 73 to 105 mV above VCM, because the CMFB averager lags the
   outputs during the ramp, and the DC feedback element's gate needs about

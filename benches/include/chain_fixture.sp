@@ -25,9 +25,12 @@ rarm4 bn  0  2k
 
 * bridge wiring and input pads with their protection, estimated
 * Without capacitance on the bridge nodes the chopper drivers' bootstrap
-* edges stopped every chain run with 'timestep too small' at bp.
-cwirp bp  0 10f
-cwirn bn  0 10f
+* edges stopped every chain run with 'timestep too small' at bp. With 1 pF
+* there the transistor-view chain stopped at bp in its first microsecond, so
+* the fixture keeps 10 fF and a deck may set cbridge after its include.
+.param cbridge=10f
+cwirp bp  0 {cbridge}
+cwirn bn  0 {cbridge}
 cpadp inp 0 1p
 cpadn inn 0 1p
 
