@@ -88,7 +88,8 @@ is 29.0 by 14.9 um. Both are DRC clean and match their schematics in LVS
 
 Two commands do all the set-up on a fresh machine that has the ihp-sg13g2 kit
 under PDK_ROOT and the tools of this project's machine image (ngspice, Yosys,
-Icarus Verilog and signoff):
+Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, KLayout
+and signoff):
 
 ```
 make sim     # builds the clock generator, draws the demodulator, runs the chain bench at typical
@@ -96,7 +97,12 @@ make test    # the tests: pytest, then signoff run on every configuration in sig
 ```
 
 Both install the Python packages of requirements.txt first (numpy, scipy,
-matplotlib, pytest, gdstk). `.ci/run` calls `make test`.
+matplotlib, pytest, gdstk, pillow). `.ci/run` calls `make test`. Other
+targets: `make flow` routes the clock generator, `make area` prints the
+area table, `make model-records` runs the model's long records,
+`make crossings` the block benches at the corner crossings, and `make plots`
+and `make datasheet-table` draw the datasheet's plots and print its table
+from a sign-off run.
 
 ## 4 Sign-off
 
@@ -114,6 +120,8 @@ signoff/pending.
 |---|---|
 | spice/ | one subcircuit a file, intac_top at the top; the chopper's own driver is intac_chopdrv |
 | rtl/, syn/ | the clock generator and its Yosys synthesis to sg13g2_stdcell |
+| flow/ | the clock generator's OpenROAD flow configuration and run.py, which routes it and times it at slow and fast |
+| model/ | the error and noise model, its command bench and its long records |
 | benches/ | ngspice decks; benches/include holds the chain fixture; crossings.toml runs the block benches at the corner crossings (`make crossings`, outside CI) |
 | meas/ | figure extraction (sine fit, offset and ripple, bandwidth fit, start-up time, gate-oxide voltage) |
 | sizing/ | gm/ID sweep of the kit devices and its generated tables |
@@ -121,5 +129,5 @@ signoff/pending.
 | tests/ | pytest tests of meas/, with cases/; faults/ holds the planted faults that signoff applies to a copy |
 | benches/clkgen/ | Icarus benches of the clock generator's RTL and netlist |
 | layout/ | intac_demod.py, the gdstk script that draws the demodulator and its driver from the kit's PCells into build/gds/ (never committed) and the layout plot doc/plots/intac_demod_layout.png |
-| doc/ | design review and design notes; plots/ holds generated PNG plots |
-| tools/ | set-up and netlist helpers; fpe_trap.c, a NaN trap for ngspice runs under gdb, and psp103_diag.sh, a build of the kit's PSP103 that reports runaway Newton iterates (diagnostics, not run by CI) |
+| doc/ | datasheet, design review and design notes; plots/ holds generated PNG plots |
+| tools/ | set-up and netlist helpers, the area estimate, the datasheet's plot and table scripts; fpe_trap.c, a NaN trap for ngspice runs under gdb, and psp103_diag.sh, a build of the kit's PSP103 that reports runaway Newton iterates (diagnostics, not run by CI) |
