@@ -36,6 +36,9 @@ bsign inn bn v = -a*(sin(1.0471976e4*time) + sin(2.0943951e4*time+0.7853982)
 * are NaNs from the kit's PSP103 model, hit by chance, so any netlist change
 * can bring one back; a run that stops writes no record and gives no figure
 * (INTAC design notes, section 1).
+* 1 pF on each bridge node, as in the offset bench. With the fixture's 10 fF
+* the bench at slow stopped with 'timestep too small' at bp at 732.5 us.
+.param cbridge=1p
 .option method=gear reltol=1e-3 xtrtol=7 klu rshunt=1e12
 
 .control

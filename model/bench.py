@@ -297,8 +297,18 @@ def run(folder, header, netlist, corner, vdd, temp):
     folder.mkdir(parents=True, exist_ok=True)
     prepare(folder)
     netlist_text = netlist.read_text()
-    (folder / "cosim.sp").write_text(
-        decks.cosim_view((ROOT / "build" / "syn" / "intac_clkgen_cosim.sp").read_text(), netlist_text))
+
+    # Each run loads its own copy of the Icarus image. Three corners that
+    # loaded the one in build/syn at the same time all hung at t = 0.
+    image = ROOT / "build" / "syn" / "intac_clkgen_core.vvp"
+    if not image.is_file():
+        raise BenchError(f"{image} is missing (run make syn)")
+    shutil.copyfile(image, folder / "clkgen_core.vvp")
+    view = (ROOT / "build" / "syn" / "intac_clkgen_cosim.sp").read_text()
+    if view.count(f'"{image}"') != 1:
+        raise BenchError(f"the co-simulation view does not load {image} once")
+    view = view.replace(f'"{image}"', '"./clkgen_core.vvp"')
+    (folder / "cosim.sp").write_text(decks.cosim_view(view, netlist_text))
     common = {"header": header, "netlist": netlist, "root": ROOT}
 
     texts = {
