@@ -54,7 +54,7 @@ fix. Figures in this table come from block or chain benches on the schematic.
        'timestep too small' at slow and lose 35 edges at fast.
      - Not found. The change added four gate loads on RSTN and moved the
        failure of the solver-sensitive netlist into the default settings.
-     - Not kept. The decode pulse stands in signoff/pending.
+     - Not kept. The decode pulse is an open item (section 4).
    * - A plain operating point of the whole chain ended in NaN, and a short
        transient in its place failed at slow, -40 C, once the lean driver
        was in.
@@ -306,7 +306,7 @@ fix. Figures in this table come from block or chain benches on the schematic.
      - In intac_chopdrv, xm27 is as wide as the pass device and feeds the
        step from VDD, and xm30 is 0.5 um long. The drive bench reads 1.078,
        1.118 and 1.074 vdd at tt, slow and fast (development runs). Row oxide
-       stays open (signoff/pending): the three attempts are listed there.
+       stays open (signoff/pending), with the attempts in this table.
    * - A wider top-plate recharge in intac_bootdrv (xm4 at 1 um) raised the
        demodulator switch's Ron at fast from 7.0 to 29.2 kohm and the charge
        drawn per firing to 10.96 fC (drive, development run).
@@ -495,9 +495,12 @@ fix. Figures in this table come from block or chain benches on the schematic.
        bond wires and wiring) and runs at reltol 3e-4: all 16 samples ran
        to their end, offset 0.17 to 1.56 uV at -40 C and 0.15 to 0.83 uV at
        85 C, ripple 3.70 to 4.07 and 4.16 to 4.34 uV (development run, 86.9
-       CPU minutes). The fixture keeps 10 fF for the other chain benches,
-       because the transistor-view chain stopped at bp in its first
-       microsecond at tt and slow with 1 pF.
+       CPU minutes). The fixture keeps 10 fF for the transistor-view
+       benches, because the chain stopped at bp in its first microsecond at
+       tt and slow with 1 pF. With the fixture's capacitor written as a
+       parameter of the same 10 fF, the bw bench at slow stopped at bp at
+       732.5 us (CI run of a019337), so bw runs with 1 pF as well: 2.564,
+       1.695 and 3.992 kHz, 26.8 CPU minutes (development run of 60ec974).
    * - Ripple rose from 0.84 to 1.52 uV on the schematic to 3.65 to 4.20 uV
        on the extracted demodulator (slow, development runs).
      - The drawn driver draws 6.8 fC per firing from the path capacitor at
@@ -943,9 +946,10 @@ window:
 * the path capacitors counted from the extracted demodulator with its
   extracted capacitance.
 
-The table gives the comparison at each corner (model bench, development runs
-of the model branch at 8deba00, the extracted demodulator; gains in dB, pair
-A and pair B).
+The table gives the comparison at each corner (model bench, development run
+of 60ec974 with the three corners run at once, the extracted demodulator;
+gains in dB, pair A and pair B; CPU is the sum of the five runs' analysis
+time).
 
 .. list-table::
    :header-rows: 1
@@ -964,21 +968,21 @@ A and pair B).
      - 0.008
      - 2.53
      - 9.9
-     - 213
+     - 241
    * - slow
      - 37.563 / 37.556
-     - 37.594 / 37.574
-     - 0.031
+     - 37.593 / 37.573
+     - 0.030
      - 1.65
      - 15.1
-     - 205
+     - 266
    * - fast
      - 38.005 / 37.994
      - 37.985 / 37.979
      - 0.020
      - 3.96
      - 6.3
-     - 213
+     - 258
 
 The parameters at tt, slow and fast: stage gain 79.7, 80.1 and 80.4; Zo in
 the path window 116, 99 and 132 kohm (the architecture's estimate was 170);
@@ -1026,6 +1030,12 @@ Failures met while building it:
      - The DC feedback element raises the density below a few kHz, and the
        one-sided Cfb adds a bump near 100 kHz.
      - The fit runs from 10 kHz to 1 MHz with both terms held non-negative.
+   * - In CI (run of a019337) the model bench did not finish in 30 minutes
+       at any corner: each passband record hung at t = 0.
+     - The three corners started at once and loaded the same Icarus image
+       in build/syn.
+     - Each run loads its own copy of the image; the three corners then ran
+       together to their end (development run of 60ec974).
    * - The passband record at tt stopped at 152.5 us with 'timestep too
        small' at bp.
      - The co-simulated record has no breakpoint at the clock edges.

@@ -26,53 +26,54 @@ extraction.
 ## 2 Results
 
 The table gives every row of the specification with its figure at each
-corner. The chain rows (function_tt, gain_200hz, offset, ripple, bandwidth,
-supply and the own row powerup_gain) and the demodulator's own row simulate
-the extracted demodulator and its drivers, with every other block from its
-schematic; the block rows (oxide, ota_pm, cmfb_pm, noise) run on the
-schematic, but for oxide, which runs on the extracted driver. Unless a cell
-says otherwise, the figures come from the CI run of commit 1839aa7 on a clean
-clone (`bash .ci/run`: SIGNOFF PASS for demod, SIGNOFF OPEN for intac with
-18 of 26 items, 1396 s on 8 cores, 135.5 CPU minutes of analysis). Every row not met stands in
+corner; the datasheet (doc/datasheet.rst) has the full electrical
+characteristics. The chain rows (function_tt, gain_200hz, offset, ripple,
+bandwidth, supply and the own row powerup_gain) simulate the extracted
+demodulator and its drivers, with every other block from its schematic; the
+block rows (ota_pm, cmfb_pm, noise) run on the schematic, and oxide on the
+extracted driver. Unless a cell says otherwise, the figures come from the CI
+run of commit a019337 on a clean clone (`bash .ci/run`, which ended before
+its faults, because the model bench hung there); bandwidth and the model rows
+come from development runs of 60ec974 (`signoff sim` at the three corners),
+after the two fixes that run made necessary. Every row not met stands in
 signoff/pending with its reason, and CI prints that list.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
 | function_tt, gain_200hz | 37 to 39 dB | 37.961 dB (pair B; pair A 38.010) | 37.557 dB (pair B; pair A 37.631) | 38.028 dB (pair B; pair A 38.041) | chain (transistor view, extracted demodulator) |
-| offset | 30 uV max, 8 samples at slow, -40 C and 85 C | | 0.20 to 2.29 uV at -40 C (7 of 8 samples; sample 5 stopped at 467.5 us), 0.16 to 0.67 uV at 85 C (7 of 8; sample 4 stopped at 258.75 us) | | offset (co-simulation view, extracted demodulator) |
-| ripple | 10 uV max (stretch 2 uV) | | 3.65 to 4.02 uV at -40 C, 4.00 to 4.20 uV at 85 C, in the same 14 samples | | offset |
+| offset | 30 uV max, 8 samples at slow, -40 C and 85 C | | 0.17 to 1.56 uV at -40 C, 0.15 to 0.83 uV at 85 C (16 of 16 samples) | | offset (co-simulation view, extracted demodulator) |
+| ripple | 10 uV max (stretch 2 uV) | | 3.70 to 4.07 uV at -40 C, 4.16 to 4.34 uV at 85 C | | offset |
 | bandwidth | 1.5 to 4.5 kHz | 2.56 kHz | 1.70 kHz | 3.99 kHz | bw (co-simulation view, extracted demodulator) |
 | supply | 180 uA max | 105.8 uA | | | supply (transistor view, extracted demodulator) |
-| oxide | 1.0 vdd max | 1.112 | 1.124 | 1.107 | drive (extracted driver; not met) |
+| oxide | 1.0 vdd max | 1.112 | 1.124 | 1.107 | drive (extracted driver; not met, out of reach with the switch bulk at VSS) |
 | ota_pm | 55 deg min | 101 deg | 99 deg | 106 deg | loops |
 | cmfb_pm | 55 deg min | 80 deg | 79 deg | 82 deg | loops |
 | noise | 40 nV/rtHz max (stretch 25), estimate | 24.2 | | | noise (.noise folded with the read weight) |
-| demod_bandwidth | 1.5 to 4.5 kHz | 2.47 kHz | 1.58 kHz | 4.11 kHz | demod (extracted demodulator alone) |
-| model_gain | 0.3 dB max | not built | | | model |
-| clkgen_bench, clkgen_reset | 0 | 0 and 0 | | | clkgen (Icarus, RTL and netlist) |
-| flow_setup, flow_hold, flow_route | 0 ns min, 0 | not built | | | flow |
+| demod_bandwidth | 1.5 to 4.5 kHz | 2.47 kHz | 1.58 kHz | 4.11 kHz | demod (extracted demodulator alone, SIGNOFF PASS) |
+| model_gain | 0.3 dB max | 0.008 dB | 0.030 dB | 0.020 dB | model (block parameters at the corner against a co-simulated chain record) |
+| clkgen_bench, clkgen_reset | 0 | 0 and 0 | | | clkgen (Icarus, RTL and synthesized netlist) |
+| flow_setup, flow_hold, flow_route | 0 ns min, 0 | 748.74 ns, 0.125 ns, 0 (worst of slow and fast, 5% derate) | | | flow (OpenROAD stock flow) |
 
-The project's own rows in the same CI run: powerup_gain 37.92 dB at slow from
-a cold start, with a start-up time of 368.5 us from the start of the supply
-ramp (powerup); bias_start, VCN 10 us after a supply ramp, 381 to 479 mV
-(startup); headroom 61 to 71 mV, and -37.0 mV at ff, 85 C and 1.08 V
-(headroom_hot_low, not met, the crossing of fast and hot with the low
-supply); dcfb_corner 241 to 388 Hz; both views of the clock generator with no
-edge off the phase table at any corner and chopper gaps of 1.26 to 2.0 ns. The
-drive bench, on the extracted driver, also prints the switches' gate-to-bulk
-while conducting (1.44 to 1.48 vdd, across the depletion region rather than
-the oxide), the demodulator switch's Ron (3.0, 8.0 and 2.8 kohm at tt, slow
-and fast) and the charge drawn from the path capacitor per firing (8.4, 6.8
-and 13.5 fC, paths differing by 3.3, 2.6 and 4.2 fC).
+The project's own rows in the same runs: powerup_gain 37.92 dB at slow from
+a cold start (powerup); bias_start, VCN 10 us after a supply ramp, 381 to
+479 mV (startup); headroom 61 to 71 mV, and -37.0 mV at ff, 85 C and 1.08 V
+(headroom_hot_low, not met, out of reach for this output stage by the
+analysis and three attempts in the design notes); dcfb_corner 241 to 388 Hz;
+both views of the clock generator with no edge off the phase table at any
+corner and chopper gaps of 1.26 to 2.0 ns; the routed clock generator's
+netlist with no failure and no unknown output in the Icarus benches; and
+model_passband, the model's own 200 Hz gain, 37.56 to 37.99 dB. The drive
+bench, on the extracted driver, also prints the demodulator switch's Ron
+(3.0, 8.0 and 2.8 kohm at tt, slow and fast) and the charge drawn from the
+path capacitor per firing (8.4, 6.8 and 13.5 fC).
 
-The oxide row is computed by meas/oxide.py as the largest |Vgs| and |Vgd| of
-every driver and switch device at every instant, and |Vgb| while the device
-has no channel. At slow the demodulator switch's gate-to-bulk reaches S + Vth
-as its channel ends, which only a switch bulk at S removes. The stopped offset
-samples are simulator stops at clock edges, for which the attempts so far are
-in the INTAC design notes, section 1.
+The model's long records (`make model-records`, at tt) put the 1/f corner
+after chopping below 0.1 Hz, give 7.0 uV of ripple over 10 s, and an offset
+sigma of 0.66 uV over 1000 mismatch draws. The IP measures about 0.30 mm2
+(`make area`): the drawn demodulator 0.149 mm2, the routed clock generator
+0.0034 mm2 and an estimate of 0.153 mm2 for the other blocks.
 
-### Drawn demodulator
+### Drawn and routed blocks
 
 The demodulator is drawn by layout/intac_demod.py from the kit's PCells:
 76 path-capacitor units of 1 pF in one common-centroid array with a ring of
@@ -83,6 +84,13 @@ is 29.0 by 14.9 um. Both are DRC clean and match their schematics in LVS
 (`signoff run signoff/demod.toml`, SIGNOFF PASS in the same CI run).
 
 ![intac_demod layout](doc/plots/intac_demod_layout.png)
+
+The clock generator is placed and routed by the kit's stock OpenROAD flow
+(`make flow`, flow/run.py): a 3,429 um2 core in a 96.2 by 96.2 um die, with
+no route violation and positive setup and hold slack at slow and fast under
+a 5% derate.
+
+![intac_clkgen layout](doc/plots/intac_clkgen_layout.png)
 
 ## 3 Set-up and use
 
