@@ -1035,7 +1035,11 @@ Failures met while building it:
      - The three corners started at once and loaded the same Icarus image
        in build/syn.
      - Each run loads its own copy of the image; the three corners then ran
-       together to their end (development run of 60ec974).
+       together to their end (development run of 60ec974). In the next CI
+       run (4aab40a) the fault's copy of the project failed the bench's
+       check that the view names build/syn's image, because the copied view
+       still names the original build's; the bench now copies whichever
+       single image the view names.
    * - The passband record at tt stopped at 152.5 us with 'timestep too
        small' at bp.
      - The co-simulated record has no breakpoint at the clock edges.

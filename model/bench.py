@@ -298,16 +298,18 @@ def run(folder, header, netlist, corner, vdd, temp):
     prepare(folder)
     netlist_text = netlist.read_text()
 
-    # Each run loads its own copy of the Icarus image. Three corners that
-    # loaded the one in build/syn at the same time all hung at t = 0.
-    image = ROOT / "build" / "syn" / "intac_clkgen_core.vvp"
+    # Each run loads its own copy of the Icarus image that the view names.
+    # Three corners that loaded the one in build/syn at the same time all
+    # hung at t = 0.
+    view = (ROOT / "build" / "syn" / "intac_clkgen_cosim.sp").read_text()
+    images = re.findall(r'sim_args=\["([^"]+)"\]', view)
+    if len(images) != 1:
+        raise BenchError(f"the co-simulation view names {len(images)} Icarus images, not one")
+    image = pathlib.Path(images[0])
     if not image.is_file():
         raise BenchError(f"{image} is missing (run make syn)")
     shutil.copyfile(image, folder / "clkgen_core.vvp")
-    view = (ROOT / "build" / "syn" / "intac_clkgen_cosim.sp").read_text()
-    if view.count(f'"{image}"') != 1:
-        raise BenchError(f"the co-simulation view does not load {image} once")
-    view = view.replace(f'"{image}"', '"./clkgen_core.vvp"')
+    view = view.replace(f'sim_args=["{images[0]}"]', 'sim_args=["./clkgen_core.vvp"]')
     (folder / "cosim.sp").write_text(decks.cosim_view(view, netlist_text))
     common = {"header": header, "netlist": netlist, "root": ROOT}
 
