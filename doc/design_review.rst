@@ -263,6 +263,12 @@ alone. Their rows follow.
      - low
      - The powerup bench prints the start-up time.
      - powerup at slow.
+   * - V1
+     - The datasheet gave each output's 1 pF as a bench load, not as part of
+       paths 2 and 4, and the one-path CMFB margin without its switch state.
+     - medium
+     - Datasheet and README state both.
+     - None, documents only.
 
 2 Change to the plan
 ====================

@@ -47,7 +47,7 @@ signoff/pending with its reason, and CI prints that list.
 | supply | 180 uA max | 105.8 uA | | | supply (transistor view, extracted demodulator) |
 | oxide | 1.0 vdd max | 1.112 | 1.124 | 1.107 | drive (extracted driver; not met, out of reach with the switch bulk at VSS) |
 | ota_pm | 55 deg min | 101 deg | 99 deg | 106 deg | loops |
-| cmfb_pm | 55 deg min | 80 deg | 79 deg | 82 deg | loops |
+| cmfb_pm | 55 deg min | 80 deg | 79 deg | 82 deg | loops, one path connected (h1 to h3). With every switch open (h0) the margin is lower and not given here |
 | noise | 40 nV/rtHz max (stretch 25), estimate | 24.2 | | | noise (.noise folded with the read weight) |
 | demod_bandwidth | 1.5 to 4.5 kHz | 2.47 kHz | 1.58 kHz | 4.11 kHz | demod (extracted demodulator alone, SIGNOFF PASS) |
 | model_gain | 0.3 dB max | 0.008 dB | 0.030 dB | 0.020 dB | model (block parameters at the corner against a co-simulated chain record) |
@@ -111,6 +111,11 @@ area table, `make model-records` runs the model's long records,
 `make crossings` the block benches at the corner crossings, and `make plots`
 and `make datasheet-table` draw the datasheet's plots and print its table
 from a sign-off run.
+
+Each output must carry 1 pF in total (reader and wiring included) and no DC
+load, because paths 2 and 4 hold 9 of their 10 pF on chip. The bandwidth
+falls as that capacitance grows, so a load well above 1 pF fails the
+bandwidth row at slow, and the figures hold for 1 pF alone.
 
 ## 4 Sign-off
 
