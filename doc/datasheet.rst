@@ -118,13 +118,13 @@ arms excited from the supply, CLK is a 400 kHz square wave with 100 ps edges
 through 50 ohm, RSTN rises between two CLK edges, IBIAS is a 5 uA source, and
 each output carries 1 pF of cap_cmim.
 
-The output load is part of the path capacitance. Paths 2 and 4 of each line hold
-9 pF on chip and take their tenth picofarad from the pin, so each output
-must carry 1 pF in total, reader input and wiring included, and no DC load.
-A pair's baseband bandwidth varies inversely with its paths' total
-capacitance (section 5), so a load well above 1 pF fails the bandwidth row
-at slow. A resistive load discharges the path capacitors through the line of
-about 1.2 Mohm. The figures of section 6 hold for 1 pF alone.
+The output load is part of the path capacitance. Paths 2 and 4 of each line
+hold 9 pF on chip and take their tenth picofarad from the pin, which is why
+the pin table asks for 1 pF in total and no DC load. A pair's baseband
+bandwidth varies inversely with its paths' total capacitance (section 5), so
+a load well above 1 pF fails the bandwidth row at slow. A resistive load
+discharges the path capacitors through the line of about 1.2 Mohm. The
+figures of section 6 hold for 1 pF alone.
 
 5 Operation
 ===========

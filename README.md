@@ -114,7 +114,7 @@ from a sign-off run.
 
 Each output must carry 1 pF in total (reader and wiring included) and no DC
 load, because paths 2 and 4 hold 9 of their 10 pF on chip. The bandwidth
-falls as that capacitance grows, so a load well above 1 pF fails the
+falls as the load grows, so a load well above 1 pF fails the
 bandwidth row at slow, and the figures hold for 1 pF alone.
 
 ## 4 Sign-off
