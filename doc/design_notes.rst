@@ -923,6 +923,18 @@ signoff/pending; the others are weaknesses found here that no row judges yet.
 * The transistor view's dependence on reltol 1e-4 came from clock edges whose
   breakpoint ngspice's pulse source loses (section 1). The chain at the low
   supply still needs 1e-4 in its supply ramp, for a cause not traced.
+* The locked oxide row's out_of_reach records (tool). The lock gives them as
+  text, and signoff 1.6c reads each entry as the path of a file: on the
+  first, of 260 characters, its spec check of intac.toml stops with OSError
+  36 'File name too long' (spec.traceback of a development run of 0ec60a4
+  with the lock copied in). The rows after oxide are then simulated but not
+  judged, and no fault is judged. signoff/pending lists both under 'tool:'
+  rows, and `make standin` (tools/standin.py, run by `make test`) stands in:
+  it simulates again, with `signoff sim`, the benches of every row that the
+  run's report leaves unjudged, and requires each row to be met unless it
+  is pending or a stretch row; it plants each fault's patch in a copy of the
+  project and requires the row it names to be missed or unmeasured. The
+  lock's owner is asked for the records as paths of files.
 
 5 Error and noise model
 =======================
