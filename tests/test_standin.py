@@ -26,7 +26,7 @@ class Printed:
 
 def test_judged_rows_reads_items_before_the_stop():
     judged, status = standin.judged_rows(CASE / "report.json")
-    assert judged == {"gain", "offset", "offset_stretch"}
+    assert judged == {"gain", "offset"}
     assert status == "error"
 
 

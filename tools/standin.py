@@ -14,7 +14,7 @@
 #           again by 'signoff sim' (which judges each row it simulates and
 #           reads no out_of_reach), and must be met unless it is a stretch
 #           row or a row of signoff/pending (missed or not measured); a
-#           stretch row alone sends no bench to run again;
+#           stretch row, which gates nothing, alone sends no bench to run;
 #   faults  each [[fault]] of the configuration whose fails names a spec row
 #           is planted in a copy of the project and its build, the fault's
 #           build command is run there, and 'signoff sim' of that row's bench
@@ -25,45 +25,25 @@
 # A missing report, a row that prints no verdict, or a command that fails
 # fails the stand-in. It prints what it ran and what each item gave.
 #
-# Usage: python3 tools/standin.py signoff/intac.toml [--rows] [--faults]
+# Usage: python3 tools/standin.py signoff/intac.toml
 
-import argparse
 import json
 import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import signoff_run as run  # noqa: E402  (the configuration and pending readers)
 
 ROOT = Path(__file__).resolve().parent.parent
 ROW_LINE = re.compile(r"^row (\S+), (met|missed|not measured)\b")
-STRETCH_NOTE = re.compile(r"^stretch row (\S+), ")
 OUT = ROOT / "build" / "standin"
 
 
 class StandinError(Exception):
     """A stand-in item that could not run, which fails it."""
-
-
-def load(config_path):
-    """Rows (in order), faults and name of a configuration with its includes."""
-    own = tomllib.loads((ROOT / config_path).read_text())
-    includes = own.get("include", [])
-    includes = [includes] if isinstance(includes, str) else includes
-    rows = []
-    for path in includes:
-        rows += tomllib.loads((ROOT / path).read_text()).get("spec", [])
-    rows += own.get("spec", [])
-    name = own.get("name", Path(config_path).stem)
-    return name, rows, own.get("fault", [])
-
-
-def pending_keys():
-    path = ROOT / "signoff" / "pending"
-    if not path.is_file():
-        raise StandinError("signoff/pending is missing")
-    return {line.split()[0] for line in path.read_text().splitlines() if line.strip()}
 
 
 def judged_rows(report):
@@ -75,9 +55,6 @@ def judged_rows(report):
         raise StandinError(f"{report} has no spec check")
     spec = checks["spec"]
     judged = {item["name"] for item in spec["items"] if item["status"] in ("pass", "fail")}
-    # A stretch row is judged in a note, and gates nothing.
-    judged |= {match.group(1) for note in spec.get("notes", [])
-               if (match := STRETCH_NOTE.match(note))}
     return judged, spec["status"]
 
 
@@ -117,7 +94,6 @@ def start_rows(config, name, rows):
     """The rows that the last run left unjudged, and their run (None if none)."""
     judged, status = judged_rows(ROOT / "build" / "signoff" / name / "report.json")
     left = [row for row in rows if row["name"] not in judged]
-    # A stretch row gates nothing, so it alone sends no bench to run again.
     benches = sorted({bench_of(row) for row in left if not row.get("stretch")})
     left = [row for row in left if bench_of(row) in benches]
     print(f"standin rows: spec of the last run {status}, {len(judged)} rows judged, {len(left)} not")
@@ -203,25 +179,22 @@ def judge_fault(label, row, run):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("config")
-    parser.add_argument("--rows", action="store_true", help="only the rows")
-    parser.add_argument("--faults", action="store_true", help="only the faults")
-    args = parser.parse_args()
-    both = not (args.rows or args.faults)
+    if len(sys.argv) != 2:
+        print(f"usage: {sys.argv[0]} signoff/NAME.toml")
+        return 2
+    path = sys.argv[1]
     try:
-        name, rows, faults = load(args.config)
-        keys = pending_keys()
-        left, rows_run = start_rows(args.config, name, rows) if args.rows or both else ([], None)
-        by_name = {row["name"]: row for row in rows}
-        planted = [start_fault(args.config, by_name, fault) for fault in faults] \
-            if args.faults or both else []
-        good = judge_rows(name, left, rows_run, keys)
-        if args.faults or both:
-            print(f"standin faults: {len(faults)} in {args.config}")
-            for label, row, run in planted:
-                good &= judge_fault(label, row, run)
-    except (OSError, StandinError, KeyError, ValueError) as error:
+        config = run.load_config(ROOT, ROOT / path)
+        faults = run.read_toml(ROOT / path).get("fault", [])
+        keys = set(run.read_pending(ROOT / "signoff" / "pending"))
+        left, rows_run = start_rows(path, config.name, config.rows)
+        by_name = {row["name"]: row for row in config.rows}
+        planted = [start_fault(path, by_name, fault) for fault in faults]
+        good = judge_rows(config.name, left, rows_run, keys)
+        print(f"standin faults: {len(faults)} in {path}")
+        for label, row, fault_run in planted:
+            good &= judge_fault(label, row, fault_run)
+    except (OSError, StandinError, run.RunError, KeyError, ValueError) as error:
         print(f"STANDIN FAIL: {error}")
         return 1
     print("STANDIN PASS" if good else "STANDIN FAIL")
