@@ -929,12 +929,8 @@ signoff/pending; the others are weaknesses found here that no row judges yet.
   36 'File name too long' (spec.traceback of a development run of 0ec60a4
   with the lock copied in). The rows after oxide are then simulated but not
   judged, and no fault is judged. signoff/pending lists both under 'tool:'
-  rows, and `make standin` (tools/standin.py, run by `make test`) stands in:
-  it simulates again, with `signoff sim`, the benches of every row that the
-  run's report leaves unjudged, and requires each row to be met unless it
-  is pending or a stretch row; it plants each fault's patch in a copy of the
-  project and requires the row it names to be missed or unmeasured. The
-  lock's owner is asked for the records as paths of files.
+  rows, and `make standin` stands in, as the README's section 4 describes.
+  The lock's owner is asked for the records as paths of files.
 
 5 Error and noise model
 =======================
