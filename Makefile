@@ -12,7 +12,7 @@ KIT_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.
 CONFIGS   = $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup syn cells layout flow flow-plot area sim test pytest signoff standin crossings gmid clean
+.PHONY: all setup syn cells layout flow flow-plot area sim test pytest signoff crossings gmid clean
 
 all: syn cells layout
 
@@ -99,12 +99,7 @@ signoff: setup syn cells layout
 	done; \
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
 
-# The own stand-in for what signoff leaves unjudged (tools/standin.py and the
-# 'tool:' rows of signoff/pending); it reads the last run's report.
-standin:
-	$(PYTHON) tools/standin.py signoff/intac.toml
-
-test: pytest signoff standin
+test: pytest signoff
 
 # ------------------------------------------------------------------------------
 # Corner crossings (outside CI)

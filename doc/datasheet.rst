@@ -770,8 +770,9 @@ and wiring.
 ===============
 
 The rows below are not met and stand in signoff/pending with their reasons,
-which CI prints. Each has an analysis and three or more recorded attempts in
-the INTAC design notes.
+which CI prints. Each has an analysis in the INTAC design notes and three
+recorded attempts: the oxide row's in its attempt records (doc/records/),
+headroom_hot_low's in the design notes, section 3.
 
 .. list-table::
    :header-rows: 1

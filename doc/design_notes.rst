@@ -297,16 +297,15 @@ fix. Figures in this table come from block or chain benches on the schematic.
        generated lines in the deck.
      - meas/oxide.py reads every driver and switch terminal from a record on
        ngspice's own time points and takes Vgs and Vgd at every instant and
-       Vgb only while a device has no channel. The first driver then read
-       1.131, 1.121 and 1.150 vdd (drive, development run).
+       Vgb only while a device has no channel. The first driver's figures
+       on it are the oxide row's attempt record 1 (doc/records/).
    * - The chopper driver's bottom plate dipped to -0.16 V when CK rose,
        which put 1.15 vdd on its bootstrapped devices at fast.
      - G's first step drew its charge from the boost capacitor in about
        0.15 ns, faster than the reset stack could hold the bottom plate.
      - In intac_chopdrv, xm27 is as wide as the pass device and feeds the
-       step from VDD, and xm30 is 0.5 um long. The drive bench reads 1.078,
-       1.118 and 1.074 vdd at tt, slow and fast (development runs). Row oxide
-       stays open (signoff/pending), with the attempts in this table.
+       step from VDD, and xm30 is 0.5 um long: the oxide row's attempt
+       record 2 (doc/records/). Row oxide stays open (signoff/pending).
    * - A wider top-plate recharge in intac_bootdrv (xm4 at 1 um) raised the
        demodulator switch's Ron at fast from 7.0 to 29.2 kohm and the charge
        drawn per firing to 10.96 fC (drive, development run).
@@ -445,9 +444,9 @@ fix. Figures in this table come from block or chain benches on the schematic.
      - The boost capacitor is 6 um square (54 fF) over the driver's
        right-hand devices, in the same cell outline: 3.0, 8.0 and 2.8 kohm
        at tt, slow and fast. The charge drawn from S per firing rose to 8.4,
-       6.8 and 13.5 fC (paths differing by 3.3, 2.6 and 4.2 fC), and the
-       oxide figure at tt to 1.112 vdd (xm8 and xm4 at turn-on), against
-       1.124 at slow, where the switch's gate-to-bulk still sets it.
+       6.8 and 13.5 fC (paths differing by 3.3, 2.6 and 4.2 fC). Its oxide
+       figures are the oxide row's attempt record 3 (doc/records/): xm8 and
+       xm4 at turn-on set them at tt, and the switch's gate-to-bulk at slow.
    * - DRC of the drawn demodulator flagged four switches more than 20 um
        from a substrate tie (LU.b).
      - Two ptap1 sizes had the same cell name, and the written GDS kept only
@@ -911,8 +910,8 @@ signoff/pending; the others are weaknesses found here that no row judges yet.
   the start of the supply ramp at slow (CI runs of 85c4df0 and 40e06c7). A reset that sets the OTA inputs to VCM without loading VCM,
   and a start for the replica loop that does not step VCM, are still to be
   designed.
-* Oxide. The drive bench reads 1.07 to 1.12 vdd on the figure that the row
-  names (section 1). At slow the demodulator switch's gate-to-bulk reaches
+* Oxide. The landed driver reads 1.107 to 1.124 vdd on the figure that the
+  row names (the oxide row's attempt record 3, doc/records/). At slow the demodulator switch's gate-to-bulk reaches
   S + Vth as its channel ends, which only a bulk at S (an isolated p-well)
   removes, and minimum gates kick 2 to 7% past the rails.
 * The chopper keeps the first-cut driver, because the lean driver at the
@@ -923,14 +922,6 @@ signoff/pending; the others are weaknesses found here that no row judges yet.
 * The transistor view's dependence on reltol 1e-4 came from clock edges whose
   breakpoint ngspice's pulse source loses (section 1). The chain at the low
   supply still needs 1e-4 in its supply ramp, for a cause not traced.
-* The locked oxide row's out_of_reach records (tool). The lock gives them as
-  text, and signoff 1.6c reads each entry as the path of a file: on the
-  first, of 260 characters, its spec check of intac.toml stops with OSError
-  36 'File name too long' (spec.traceback of a development run of 0ec60a4
-  with the lock copied in). The rows after oxide are then simulated but not
-  judged, and no fault is judged. signoff/pending lists both under 'tool:'
-  rows, and `make standin` stands in, as the README's section 4 describes.
-  The lock's owner is asked for the records as paths of files.
 
 5 Error and noise model
 =======================

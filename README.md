@@ -101,7 +101,7 @@ and signoff):
 
 ```
 make sim     # builds the clock generator, draws the demodulator, runs the chain bench at typical
-make test    # the tests: pytest, signoff run on every configuration in signoff/, then make standin
+make test    # the tests: pytest, then signoff run on every configuration in signoff/
 ```
 
 Both install the Python packages of requirements.txt first (numpy, scipy,
@@ -127,18 +127,6 @@ demodulator's DRC and LVS and runs its own bandwidth bench on its extraction. It
 signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending.
 
-The locked oxide row gives its out_of_reach records as text, and signoff 1.6c
-reads each as the path of a file. Its spec check of intac.toml therefore stops
-at that row ('File name too long'): the rows after oxide are simulated but not
-judged, and no fault is judged. Both stand in signoff/pending as rows that
-begin 'tool:'. Until the records can be read, `make standin`
-(tools/standin.py, the last step of `make test`) stands in. It runs
-`signoff sim` on the benches of every row that the run's report leaves
-unjudged, and each such row must be met, pending or a stretch row. It also
-plants each fault's patch in a copy of the project, and the row that the
-fault names must be missed or unmeasured. Its last line is STANDIN PASS or
-STANDIN FAIL.
-
 ## 5 Layout of the repository
 
 | Folder | Contents |
@@ -151,8 +139,8 @@ STANDIN FAIL.
 | meas/ | figure extraction (sine fit, offset and ripple, bandwidth fit, start-up time, gate-oxide voltage) |
 | sizing/ | gm/ID sweep of the kit devices and its generated tables |
 | signoff/ | configurations (intac.toml for the chain and blocks, demod.toml for the drawn demodulator alone), locked limits, pending list |
-| tests/ | pytest tests of meas/ and of the stand-in, with cases/; faults/ holds the planted faults that signoff (and the stand-in) apply to a copy |
+| tests/ | pytest tests of meas/, with cases/; faults/ holds the planted faults that signoff applies to a copy |
 | benches/clkgen/ | Icarus benches of the clock generator's RTL and netlist |
 | layout/ | intac_demod.py, the gdstk script that draws the demodulator and its driver from the kit's PCells into build/gds/ (never committed) and the layout plot doc/plots/intac_demod_layout.png |
-| doc/ | datasheet, design review and design notes; plots/ holds generated PNG plots |
-| tools/ | set-up and netlist helpers, the area estimate, the datasheet's plot and table scripts, standin.py (the own stand-in for what signoff leaves unjudged); fpe_trap.c, a NaN trap for ngspice runs under gdb, and psp103_diag.sh, a build of the kit's PSP103 that reports runaway Newton iterates (diagnostics, not run by CI) |
+| doc/ | datasheet, design review and design notes; plots/ holds generated PNG plots; records/ holds the oxide row's three attempt records, which its locked out_of_reach entries name |
+| tools/ | set-up and netlist helpers, the area estimate, the datasheet's plot and table scripts; fpe_trap.c, a NaN trap for ngspice runs under gdb, and psp103_diag.sh, a build of the kit's PSP103 that reports runaway Newton iterates (diagnostics, not run by CI) |
