@@ -911,9 +911,10 @@ signoff/pending; the others are weaknesses found here that no row judges yet.
   and a start for the replica loop that does not step VCM, are still to be
   designed.
 * Oxide. The landed driver reads 1.107 to 1.124 vdd on the figure that the
-  row names (the oxide row's attempt record 3, doc/records/). At slow the demodulator switch's gate-to-bulk reaches
-  S + Vth as its channel ends, which only a bulk at S (an isolated p-well)
-  removes, and minimum gates kick 2 to 7% past the rails.
+  row names (the oxide row's attempt record 3, doc/records/). At slow the
+  demodulator switch's gate-to-bulk reaches S + Vth as its channel ends,
+  which only a bulk at S (an isolated p-well) removes, and minimum gates kick
+  2 to 7% past the rails.
 * The chopper keeps the first-cut driver, because the lean driver at the
   chopper's sizes stopped every chain run with 'timestep too small'.
 * A reset asserted mid-run can pulse one demodulator phase in the gate
